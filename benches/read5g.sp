@@ -1,0 +1,44 @@
+read at 5 GHz
+
+* supply and reference
+vcc vcc 0 {vdd}
+iref vcc iref {iref}
+rref vcc iref 1meg
+
+* ROM
+.include $ROOT/spice/row_decoder.spice
+.include $ROOT/spice/column_decoder.spice
+.include $ROOT/build/spice/plane0.spice
+.include $ROOT/build/spice/plane1.spice
+.include $ROOT/build/spice/plane2.spice
+.include $ROOT/spice/rom.spice
+xrom a0 a0_n a1 a1_n a2 a2_n a3 a3_n a4 a4_n a5 a5_n clk clk_n q0 q0_n q1 q1_n q2 q2_n iref vcc 0 rom
+
+* address and clock pins
+.include $ROOT/build/stim/read5g.spice
+
+* output loads: one DAC switch pair with its tail, and the wire
+xdac0p vcc q0 dac0 0 npn13G2
+xdac0n vcc q0_n dac0 0 npn13G2
+idac0 dac0 0 0.6m
+cload0p q0 0 20f
+cload0n q0_n 0 20f
+xdac1p vcc q1 dac1 0 npn13G2
+xdac1n vcc q1_n dac1 0 npn13G2
+idac1 dac1 0 0.6m
+cload1p q1 0 20f
+cload1n q1_n 0 20f
+xdac2p vcc q2 dac2 0 npn13G2
+xdac2n vcc q2_n dac2 0 npn13G2
+idac2 dac2 0 0.6m
+cload2p q2 0 20f
+cload2n q2_n 0 20f
+
+.include $ROOT/build/spice/read_saves.spice
+
+.control
+set num_threads=1
+tran 5p 20.3n
+write read5g.raw
+.endc
+.end

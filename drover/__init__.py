@@ -1,0 +1,1 @@
+"""drover-rom: sine table, netlist writers and read measurements."""

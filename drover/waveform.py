@@ -1,0 +1,77 @@
+"""Raw-file access and waveform measurements."""
+
+import numpy as np
+from spicelib import RawRead
+
+
+class MeasurementError(RuntimeError):
+    pass
+
+
+class Waveforms:
+    """Traces of one ngspice transient raw file, checked for completeness."""
+
+    def __init__(self, path, stop=None):
+        try:
+            raw = RawRead(str(path), verbose=False, dialect="ngspice")
+            self.names = {name.lower(): name for name in raw.get_trace_names()}
+            self.time = np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))
+        except Exception as error:
+            raise MeasurementError(f"cannot read {path}: {error}") from error
+        self._raw = raw
+        if len(self.time) < 2 or np.any(np.diff(self.time) < 0):
+            raise MeasurementError(f"{path}: time axis is empty or not monotonic")
+        if stop is not None and self.time[-1] < stop * (1 - 1e-6):
+            raise MeasurementError(f"{path}: ends at {self.time[-1]:.4g} s, before {stop:.4g} s")
+
+    def __contains__(self, name):
+        return name.lower() in self.names
+
+    def trace(self, name):
+        key = name.lower()
+        if key not in self.names:
+            raise MeasurementError(f"trace {name} is not in the raw file")
+        return np.asarray(self._raw.get_trace(self.names[key]).get_wave(), dtype=float)
+
+    def voltage(self, node):
+        return self.trace(f"v({node})")
+
+
+def value_at(time, signal, when):
+    return float(np.interp(when, time, signal))
+
+
+def crossings(time, signal, level, start=-np.inf, stop=np.inf):
+    """Times where signal crosses level inside [start, stop], linearly interpolated."""
+    above = signal - level
+    index = np.nonzero((above[:-1] < 0) != (above[1:] < 0))[0]
+    t0, t1 = time[index], time[index + 1]
+    y0, y1 = above[index], above[index + 1]
+    with np.errstate(divide="ignore", invalid="ignore"):
+        at = np.where(y1 != y0, t0 - y0 * (t1 - t0) / (y1 - y0), t0)
+    return at[(at >= start) & (at <= stop)]
+
+
+def first_crossing(time, signal, level, start=-np.inf, stop=np.inf):
+    found = crossings(time, signal, level, start, stop)
+    return float(found[0]) if len(found) else None
+
+
+def last_crossing(time, signal, level, start=-np.inf, stop=np.inf):
+    found = crossings(time, signal, level, start, stop)
+    return float(found[-1]) if len(found) else None
+
+
+def mean_over(time, signal, start, stop):
+    """Time-weighted mean of signal over [start, stop]."""
+    grid = np.concatenate(([start], time[(time > start) & (time < stop)], [stop]))
+    values = np.interp(grid, time, signal)
+    return float(np.trapezoid(values, grid) / (stop - start))
+
+
+def worst(items):
+    """Largest (value, key) pair; ties go to the smallest key, so input order never matters."""
+    items = list(items)
+    if not items:
+        raise MeasurementError("nothing to pick a worst case from")
+    return min(items, key=lambda item: (-item[0], item[1]))
