@@ -25,14 +25,14 @@ signoff/drover_rom.toml` and `signoff sim signoff/drover_rom.toml read4g --corne
        is VCC - 0.3 V whatever the inputs. A 100 ohm resistor above the tail keeps the source's Vce below
        1.4 V at fast_hot.
      - nor3 bench, all eight input states, row nor3_input_vbc (at most 0.35 V) at every corner.
-     - STATUS_DR1
+     - met: at most 0.330 V (slow_cold)
    * - DR-2
      - The column step charges about 46 fF of bit line through a 0.33 V excursion, so the bit-line term is 25
        to 34 ps rather than 10 to 14 ps.
      - serious
      - Pull-ups at the cell's size, 0.6 mA line current, the column step budgeted at 25 ps.
      - read4g access_ps at every corner, and the worst transition printed by the read measurement.
-     - STATUS_DR2
+     - met on the schematic at tt, slow_cold and slow_hot (worst 126.7 ps, the 63 to 0 step); fast_hot not measured
    * - DR-3
      - A shift current mirrored from IREF cannot follow VCC, so at slow_cold no line source conducts and at
        fast_hot every column conducts.
@@ -43,7 +43,7 @@ signoff/drover_rom.toml` and `signoff sim signoff/drover_rom.toml read4g --corne
        the NOR3.
      - cs_driver bench, rows select_settling (at most 10 mV) and select_unselected_margin (at least 300 mV)
        at every corner; servo bench; read4g at every corner.
-     - STATUS_DR3
+     - met in the cs_driver bench (at most 2.24 mV, at least 313 mV); read at fast_hot not measured
    * - DR-4
      - Large pull-ups put the lines delta - VT ln(Nx) apart, and a delta from IREF times a poly resistor
        falls with the sheet, so the swing at fast_hot drops below 80 mV.
@@ -51,41 +51,41 @@ signoff/drover_rom.toml` and `signoff sim signoff/drover_rom.toml read4g --corne
      - Pull-ups at the cell's size and density. Delta is a current set by a voltage across a resistor of the
        same type as the delta resistor, so it does not follow the sheet.
      - read4g sense_swing_mv at every corner.
-     - STATUS_DR4
+     - met at tt, slow_cold and slow_hot (at least 116.7 mV); fast_hot not measured
    * - DR-5
      - Bias sinks under VCC-referenced nodes see Vce of 1.9 to 2.04 V at fast_hot.
      - serious
      - A diode-connected npn13G2 or a cascode above every such sink.
      - read4g vce_max_v over every npn13G2 of the ROM, bias included (636 devices), at every corner.
-     - STATUS_DR5
+     - met at tt, slow_cold and slow_hot (at most 1.315 V); fast_hot, the binding corner, not measured
    * - DR-6
      - A single-instance latch input pair has 3 sigma of about 11.3 mV, so one seed set in three fails
        12 mV.
      - serious
      - Each master data transistor is four repeated instances.
      - offset bench, 30 fixed-seed samples at typical, row latch_offset.
-     - STATUS_DR6
+     - met: -6.6 to 7.4 mV
    * - DR-7
      - The old word line falls to VPU in 37 ps on 0.6 mA, and the old column's bases fall in 38 ps, so two
        columns conduct for about 25 ps on the 7 to 0 step.
      - serious
      - Word-line pull-down 0.9 mA, and a select pull-down of its own in the cs_driver.
      - read4g access_ps at slow_cold and slow_hot.
-     - STATUS_DR7
+     - met on the schematic at slow_cold and slow_hot
    * - DR-8
      - About 500 VBIC devices over 25 ns take about 9 minutes a run, which crowds the 30-minute CI.
      - serious
      - read4g saves only the nodes its figures need and is timed at every corner; faults aim at short
        benches.
      - read4g prints run_seconds at each corner.
-     - STATUS_DR8
+     - open: 395 s at tt and 530 s at slow_cold with eight runs side by side; fast_hot times out
    * - DR-9
      - Access taken at the last zero crossing reports early on a row step, where the latch input sits near
        zero while the swing builds.
      - minor
      - Access runs to the last crossing of half the settled swing.
      - Measurement tests on synthetic slow and late edges; read4g.
-     - STATUS_DR9
+     - met: tests pass
    * - SR-1
      - The sense-swing figure was planned between the bit lines, which differ by delta by construction, while
        the sense amplifier's real input (the data lines) swings only VT ln(0.9/0.3), about 28 mV.
@@ -94,14 +94,14 @@ signoff/drover_rom.toml` and `signoff sim signoff/drover_rom.toml read4g --corne
        series input resistors, so the data lines swing about 120 mV. VSA is VCC - 0.10 V, and the common-base
        pair is Nx=2, to keep the pull-up Vbc below 0.15 V with the larger swing.
      - read4g sense_swing_mv at every corner.
-     - STATUS_SR1
+     - met at tt, slow_cold and slow_hot; fast_hot not measured
    * - SR-2
      - No figure covered the select servo's stability or start-up, so an unstable or stuck servo would pass
        every read.
      - serious
      - A servo bench with named figures for start-up from a supply ramp and for the step response.
-     - STATUS_SR2_COVER
-     - STATUS_SR2
+     - servo bench, rows servo_stability (at least 45 degrees), servo_startup_error (at most 3 mV) and servo_startup_current (at most 16 mA) at every corner.
+     - stability and final error met; start-up current open (37.3 to 89.4 mA), listed in signoff/pending
    * - SR-3
      - No bench was told to use the extracted plane, and the plane to be drawn was not named, so a
        comparison of model and extracted access could take the worst bit from a schematic plane.
