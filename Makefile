@@ -65,6 +65,8 @@ signoff: all
 	for config in $(filter-out %.limits.toml,$(wildcard signoff/*.toml)); do \
 	  signoff run $$config || exit 1; \
 	done
+	@echo "pending (signoff/pending):"
+	@cat signoff/pending
 
 check: test signoff
 

@@ -3,8 +3,8 @@
 ## 0.1.0
 
 First release: the whole 64x3-bit ROM as first-cut transistors (xschem leaf cells with SPICE levels above
-them), reading every address at typical. Figures are from the schematic with estimated wire loads, from
-`signoff run signoff/drover_rom.toml` of this release.
+them), reading every address at typical. Figures are from the schematic with estimated wire loads, from the
+CI run of this release (`.ci/run`, which calls `make check` and `signoff run signoff/drover_rom.toml`).
 
 Met on the schematic:
 - Read at 4 GHz with no bit error at tt, slow_cold and slow_hot (read_typical, read_4g), and at 5 GHz at tt

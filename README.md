@@ -64,12 +64,13 @@ Project rows, from the block benches:
 | select path peak current during the ramp (servo_startup_current) | at most 16 mA | 89.4 mA, missed | 37.3 mA, missed | 44.9 mA, missed | 46.5 mA, missed |
 | pull-up forward Vbc (pullup_headroom) | at most 0.15 V | 0.111 V | 0.108 V | 0.137 V | 0.114 V |
 
-The read at 4 GHz ran for 395 s at tt and 525 to 530 s at the slow corners (ngspice time, one thread each).
+The read at 4 GHz ran for 450 s at tt, 598 s at slow_cold and 625 s at slow_hot (ngspice time, one thread each,
+eight runs side by side). The whole CI took 15 minutes.
 At fast_hot ngspice finds no operating point for the whole ROM, so the read rows have no figure there
 (doc/notes/fast-hot-operating-point.md). The worst access is the first read of the sweep (63 to 0, every address
 bit switching) on plane 0.
 
-Pending items are listed in signoff/pending. That list is printed by every sign-off run.
+Items not met or not built yet are listed in signoff/pending, which `make check` prints after the sign-off run.
 
 ## Getting started
 
@@ -125,7 +126,7 @@ The table is computed in drover/table.py, and the three plane netlists are writt
 | drover/ | Python: the sine table, the plane and stimulus writers, and the read measurements |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | measurement and table tests, with their inputs in tests/cases/ |
-| doc/ | the design review and the design notes |
+| doc/ | the design review, and doc/notes with one note per design failure met (cause and fix) |
 
 Generated files (cell netlists, plane netlists, stimuli, saved-node lists) are written under build/ by make and
 never committed.
