@@ -78,7 +78,7 @@ signoff/drover_rom.toml` and `signoff sim signoff/drover_rom.toml read4g --corne
      - read4g saves only the nodes its figures need and is timed at every corner; faults aim at short
        benches.
      - read4g prints run_seconds at each corner.
-     - open: 402 to 450 s at tt and up to 625 s at slow_hot with eight runs side by side; fast_hot times out at 14 minutes
+     - open: 382 to 450 s at tt and up to 625 s at slow_hot with eight runs side by side; fast_hot times out at 14 minutes
    * - DR-9
      - Access taken at the last zero crossing reports early on a row step, where the latch input sits near
        zero while the swing builds.

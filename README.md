@@ -64,8 +64,8 @@ Project rows, from the block benches:
 | select path peak current during the ramp (servo_startup_current) | at most 16 mA | 89.4 mA, missed | 37.3 mA, missed | 44.9 mA, missed | 46.5 mA, missed |
 | pull-up forward Vbc (pullup_headroom) | at most 0.15 V | 0.111 V | 0.108 V | 0.137 V | 0.114 V |
 
-The read at 4 GHz ran for 402 to 450 s at tt, 473 to 598 s at slow_cold and 506 to 625 s at slow_hot over the
-two CI runs of this release (ngspice time, one thread each, eight runs side by side). Each CI run took 15 minutes.
+The read at 4 GHz ran for 382 to 450 s at tt, 453 to 598 s at slow_cold and 506 to 625 s at slow_hot over the
+three CI runs of this release (ngspice time, one thread each, eight runs side by side). Each CI run took 15 minutes.
 At fast_hot ngspice finds no operating point for the whole ROM, so the read rows have no figure there
 (doc/notes/fast-hot-operating-point.md). The worst access is the first read of the sweep (63 to 0, every address
 bit switching) on plane 0.
