@@ -298,3 +298,55 @@ C {sg13g2_pr/cap_cmim.sym} 550 3180 0 0 {name=CH model=cap_cmim w=26e-6 l=26e-6 
 C {devices/lab_pin.sym} 550 3150 0 1 {name=l165 sig_type=std_logic lab=VSH}
 C {devices/lab_pin.sym} 550 3210 0 1 {name=l166 sig_type=std_logic lab=GND}
 T {1 pF holds VSH against driver kickback} 590 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1000 3180 0 0 {name=QK1 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1020 3150 0 1 {name=l167 sig_type=std_logic lab=S1B}
+C {devices/lab_pin.sym} 980 3180 0 0 {name=l168 sig_type=std_logic lab=SREP}
+C {devices/lab_pin.sym} 1020 3210 0 1 {name=l169 sig_type=std_logic lab=TK}
+C {devices/lab_pin.sym} 1020 3180 0 1 {name=l170 sig_type=std_logic lab=GND}
+T {start-up clamp pair, collector on the idle S1B keeps Vce below 1.4 V} 1040 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1450 3180 0 0 {name=QK2 model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1470 3150 0 1 {name=l171 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 1430 3180 0 0 {name=l172 sig_type=std_logic lab=KR}
+C {devices/lab_pin.sym} 1470 3210 0 1 {name=l173 sig_type=std_logic lab=TK}
+C {devices/lab_pin.sym} 1470 3180 0 1 {name=l174 sig_type=std_logic lab=GND}
+T {as QK1, against KR} 1490 3120 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 100 3400 0 0 {name=RTK w=1e-6 l=23.6e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 3370 0 1 {name=l175 sig_type=std_logic lab=TK}
+C {devices/lab_pin.sym} 100 3430 0 1 {name=l176 sig_type=std_logic lab=GND}
+T {35 k, 10 uA clamp tail} 140 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 550 3400 0 0 {name=RKC w=1e-6 l=87.66e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 550 3370 0 1 {name=l177 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 550 3430 0 1 {name=l178 sig_type=std_logic lab=K}
+T {130 k, 1.3 V at the full tail keeps QKF off at fast_hot} 590 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 3400 0 0 {name=RKA w=1e-6 l=175.3e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 3370 0 1 {name=l179 sig_type=std_logic lab=VBS}
+C {devices/lab_pin.sym} 1000 3430 0 1 {name=l180 sig_type=std_logic lab=KR}
+T {260 k over RKB: KR 80 mV above VBL, 1 uA} 1040 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1450 3400 0 0 {name=RKB w=1e-6 l=53.94e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1450 3370 0 1 {name=l181 sig_type=std_logic lab=KR}
+C {devices/lab_pin.sym} 1450 3430 0 1 {name=l182 sig_type=std_logic lab=VBL}
+T {80 k, same type as RKA} 1490 3340 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 3620 0 0 {name=QKC model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 120 3590 0 1 {name=l183 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 80 3620 0 0 {name=l184 sig_type=std_logic lab=IREF}
+C {devices/lab_pin.sym} 120 3650 0 1 {name=l185 sig_type=std_logic lab=KC}
+C {devices/lab_pin.sym} 120 3620 0 1 {name=l186 sig_type=std_logic lab=GND}
+T {catch from IREF: K waits 0.11 to 0.23 V below O, so the clamp acts at once} 140 3560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 550 3620 0 0 {name=RKE w=1e-6 l=13.49e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 550 3590 0 1 {name=l187 sig_type=std_logic lab=KC}
+C {devices/lab_pin.sym} 550 3650 0 1 {name=l188 sig_type=std_logic lab=K}
+T {20 k keeps K 110 mV below O at slow_hot} 590 3560 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1000 3620 0 0 {name=CK model=cap_cmim w=26e-6 l=26e-6 m=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1000 3590 0 1 {name=l189 sig_type=std_logic lab=KZ}
+C {devices/lab_pin.sym} 1000 3650 0 1 {name=l190 sig_type=std_logic lab=VCC}
+T {1 pF with RZK, clamp loop margin above 45 deg} 1040 3560 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1450 3620 0 0 {name=RZK w=1e-6 l=10.11e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1450 3590 0 1 {name=l191 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 1450 3650 0 1 {name=l192 sig_type=std_logic lab=KZ}
+T {15 k zero of the clamp loop} 1490 3560 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 3840 0 0 {name=QKF model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 120 3810 0 1 {name=l193 sig_type=std_logic lab=FC}
+C {devices/lab_pin.sym} 80 3840 0 0 {name=l194 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 120 3870 0 1 {name=l195 sig_type=std_logic lab=VSH}
+C {devices/lab_pin.sym} 120 3840 0 1 {name=l196 sig_type=std_logic lab=GND}
+T {clamp follower, shares RFC with QF} 140 3780 0 0 0.2 0.2 {}

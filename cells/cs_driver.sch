@@ -59,14 +59,14 @@ C {sg13g2_pr/rppd.sym} 100 660 0 0 {name=RL w=1e-06 l=2.31e-06 model=rppd body=G
 C {devices/lab_pin.sym} 100 630 0 1 {name=l27 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 100 690 0 1 {name=l28 sig_type=std_logic lab=NP}
 T {667 ohm: 0.4 V swing at 0.6 mA, Q2 Vbc below 0.35 V} 140 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 800 660 0 0 {name=RS1 w=1e-06 l=3.35e-06 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 800 660 0 0 {name=RS1 w=1e-06 l=1.963e-05 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l29 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 800 690 0 1 {name=l30 sig_type=std_logic lab=TAP}
-T {about 5 k plus 2 k: shift current near 85 uA adds only 57 mV on RL} 840 610 0 0 0.2 0.2 {}
-C {sg13g2_pr/rhigh.sym} 1500 660 0 0 {name=RS2 w=1e-06 l=1.3e-06 model=rhigh body=GND spiceprefix=X b=0 m=1}
+T {5.1 k plus 2.1 k in rppd, 0.41 % and 0.65 % mismatch (rhigh of 1 um gave 2.6 % and 4.2 %, 13 mV of select offset); shift current near 85 uA adds only 57 mV on RL} 840 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1500 660 0 0 {name=RS2 w=1e-06 l=7.83e-06 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1500 630 0 1 {name=l31 sig_type=std_logic lab=TAP}
 C {devices/lab_pin.sym} 1500 690 0 1 {name=l32 sig_type=std_logic lab=B}
-T {2 k: cascode base 0.1 to 0.25 V above B} 1540 610 0 0 0.2 0.2 {}
+T {2.1 k: cascode base 0.1 to 0.25 V above B; 1 um wide keeps the B and TAP nodes small for the 60 ps settling} 1540 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 100 880 0 0 {name=CS model=cap_cmim w=2e-05 l=2e-05 m=1 spiceprefix=X}
 C {devices/lab_pin.sym} 100 850 0 1 {name=l33 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 100 910 0 1 {name=l34 sig_type=std_logic lab=B}
@@ -83,16 +83,16 @@ C {devices/lab_pin.sym} 1480 880 0 0 {name=l40 sig_type=std_logic lab=VSH}
 C {devices/lab_pin.sym} 1520 910 0 1 {name=l41 sig_type=std_logic lab=ESH}
 C {devices/lab_pin.sym} 1520 880 0 1 {name=l42 sig_type=std_logic lab=GND}
 T {Nx=1 shift sink: 36 to 170 uA from VSH} 1560 830 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 1100 0 0 {name=RSH w=1e-06 l=7.47e-06 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 1100 0 0 {name=RSH w=2e-06 l=1.5e-05 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 1070 0 1 {name=l43 sig_type=std_logic lab=ESH}
 C {devices/lab_pin.sym} 100 1130 0 1 {name=l44 sig_type=std_logic lab=GND}
-T {2 k: 0.07 to 0.35 V of degeneration, sink Vce above 0.45 V at fast_hot} 140 1050 0 0 0.2 0.2 {}
+T {2 k, 2 um by 15 um for 0.33 % mismatch: 0.07 to 0.35 V of degeneration, sink Vce above 0.45 V at fast_hot} 140 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 800 1100 0 0 {name=QD model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 820 1070 0 1 {name=l45 sig_type=std_logic lab=VCC}
-C {devices/lab_pin.sym} 780 1100 0 0 {name=l46 sig_type=std_logic lab=VCC}
+C {devices/lab_pin.sym} 780 1100 0 0 {name=l46 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 820 1130 0 1 {name=l47 sig_type=std_logic lab=FC}
 C {devices/lab_pin.sym} 820 1100 0 1 {name=l48 sig_type=std_logic lab=GND}
-T {diode: follower Vce below 1.5 V, no decoupling needed} 860 1050 0 0 0.2 0.2 {}
+T {follower from NP: holds the QF collector one Vbe below NP, so QF stays out of saturation at slow_cold and below 1.5 V Vce at fast_hot, with no diode across the supply} 860 1050 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1500 1100 0 0 {name=QF model=npn13G2 spiceprefix=X Nx=1}
 C {devices/lab_pin.sym} 1520 1070 0 1 {name=l49 sig_type=std_logic lab=FC}
 C {devices/lab_pin.sym} 1480 1100 0 0 {name=l50 sig_type=std_logic lab=B}
