@@ -2,16 +2,12 @@ latch input offset
 
 .param cm={vdd-0.24} span=20m ramp=50n settle=2n per=250p
 
-* Supply and bias stand-ins
+* Supply and bias cell, with the replica select driver that closes its servo
 Vcc VCC 0 {vdd}
-Ibs VCC vbs {3*iref}
-Xbs vbs vbs ebs 0 npn13G2 Nx=1
-Xrbs ebs 0 0 rppd w=1e-6 l=6.15e-6 b=0
-Cbs vbs 0 2p
-Ibl VCC vbsl {4*iref}
-Xbl vbsl vbsl ebl 0 npn13G2 Nx=1
-Xrbl ebl 0 0 rppd w=1e-6 l=1.664e-6 b=0
-Cbl vbsl 0 2p
+Iref VCC iref {iref}
+Rref VCC iref 1meg
+Xbias iref vbs vbsl vref vpu vsa vsh nrep srep VCC 0 bias
+Xreplica nrep srep vsh vbs VCC 0 cs_driver
 
 * Drive the clock pins through 100 ohm
 Vck ckp 0 PULSE({vdd-0.3} {vdd} {per/2} 20p 20p {per/2-20p} {per})
@@ -28,6 +24,9 @@ Rd dsrc D 400
 Rdn dsrcn D_N 400
 
 Xlatch D D_N CK CK_N Q Q_N vbsl VCC 0 latch
+* Start the latches from a defined state: the slave stage holds while the clock is low, and an operating point
+* started from the balance of its cross-coupled pair may not converge.
+.nodeset v(Q)={vdd} v(Q_N)={vdd-0.3}
 
 * Load Q with a DAC switch pair and wire
 Xdac1 VCC Q dac 0 npn13G2 Nx=1

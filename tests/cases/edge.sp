@@ -1,5 +1,5 @@
 delayed edge
-* address pin a0 switches at 100 ps (50 %), the latch input 40 ps later to its half swing
+* address pin a0 switches at 100 ps (50 %), and the latch input reaches half its swing (0.1 V) 50 ps later
 va0 a0 0 pwl(0 0 83.333p 0 116.667p 0.3)
 vd d 0 pwl(0 -0.2 120p -0.2 160p 0.2)
 .control
