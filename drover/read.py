@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from drover.table import PLANES, bit
+from drover.table import PLANES, TABLE, WORDS
 from drover.waveform import (MeasurementError, Waveforms, first_crossing, last_crossing,
                              mean_over, value_at, worst)
 
@@ -24,6 +24,20 @@ def default_probes(planes=PLANES):
         "output": [[f"q{p}", f"q{p}_n"] for p in range(planes)],
         "supply": "i(vcc)",
     }
+
+
+def load_table(path):
+    """Stored words from a JSON file holding {"name": ..., "words": [64 words]}."""
+    try:
+        content = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise MeasurementError(f"cannot read the stored words: {error}") from error
+    words = content.get("words") if isinstance(content, dict) else None
+    if not isinstance(words, list) or len(words) != WORDS:
+        raise MeasurementError(f"{path}: expected a list of {WORDS} stored words")
+    if not all(isinstance(word, int) and 0 <= word < 2 ** PLANES for word in words):
+        raise MeasurementError(f"{path}: every stored word must be an integer from 0 to {2 ** PLANES - 1}")
+    return content.get("name", str(path)), words
 
 
 def differential(waves, pair):
@@ -69,7 +83,12 @@ def access_of(time, signal, threshold, start, stop, sign):
     return None if crossing is None else crossing - start
 
 
-def measure(waves, plan, probes, vce_devices=None):
+def measure(waves, plan, probes, vce_devices=None, table=None):
+    table = table or TABLE
+
+    def bit(address, plane):
+        return (table[address] >> plane) & 1
+
     reads = plan["reads"]
     first = plan["warmup"]
     period = plan["period"]
@@ -112,6 +131,14 @@ def measure(waves, plan, probes, vce_devices=None):
             sign = 1 if bit(reads[read], plane) else -1
             swings.append((-sign * value_at(time, signal, edges[read + 1]), (read, plane)))
 
+    # find the worst access and smallest swing of each plane
+    by_plane = {}
+    for plane in range(planes):
+        access, (slowest, _) = worst(item for item in accesses if item[1][1] == plane)
+        swing, (smallest, _) = worst(item for item in swings if item[1][1] == plane)
+        by_plane[plane] = {"access_ps": access * 1e12, "access_read": slowest,
+                           "sense_swing_mv": -swing * 1e3, "swing_read": smallest}
+
     changing = [read for read in counted
                 if any(bit(reads[read], p) != bit(reads[read - 1], p) for p in range(planes))]
     spread = [by_transition[read] for read in changing if read in by_transition]
@@ -131,6 +158,7 @@ def measure(waves, plan, probes, vce_devices=None):
         "worst_access": worst(accesses)[1],
         "worst_swing": worst(swings)[1],
         "access_by_transition": by_transition,
+        "by_plane": by_plane,
     }
     if vce_devices is not None:
         vce, device = vce_max(waves, vce_devices, window[0])
@@ -163,17 +191,24 @@ def main():
     parser.add_argument("--dir", type=pathlib.Path, default=pathlib.Path(os.environ.get("SIGNOFF_DIR", ".")))
     parser.add_argument("--build", type=pathlib.Path, default=pathlib.Path("build"))
     parser.add_argument("--vce", action="store_true", help="also measure Vce of every npn13G2")
+    parser.add_argument("--stimulus", help="stimulus the bench reads, default the bench name")
+    parser.add_argument("--table", type=pathlib.Path, help="stored words to compare against, default the sine table")
+    parser.add_argument("--devices", type=pathlib.Path, help="npn13G2 list for --vce, default build/spice/npn_nodes.json")
     args = parser.parse_args()
 
     raw = args.dir / f"{args.bench}.raw"
-    plan = json.loads((args.build / "stim" / f"{args.bench}.json").read_text())
+    plan = json.loads((args.build / "stim" / f"{args.stimulus or args.bench}.json").read_text())
     devices = None
     if args.vce:
-        devices = json.loads((args.build / "spice" / "npn_nodes.json").read_text())
+        devices = json.loads((args.devices or args.build / "spice" / "npn_nodes.json").read_text())
     try:
+        table = None
+        if args.table:
+            name, table = load_table(args.table)
+            print(f"stored words: {name}, from {args.table}")
         print(f"reading {raw}")
         waves = Waveforms(raw, stop=plan["stop"])
-        figures, details = measure(waves, plan, default_probes(), devices)
+        figures, details = measure(waves, plan, default_probes(), devices, table)
     except (MeasurementError, OSError, ValueError) as error:
         print(f"measurement failed: {error}")
         return 1
@@ -183,6 +218,11 @@ def main():
     print(f"worst access: read {read} ({reads[read - 1]} to {reads[read]}), plane {plane}")
     read, plane = details["worst_swing"]
     print(f"smallest sense swing: read {read} (address {reads[read]}), plane {plane}")
+    for plane, worst_of in details["by_plane"].items():
+        read, low = worst_of["access_read"], worst_of["swing_read"]
+        print(f"plane {plane}: worst access {worst_of['access_ps']:.2f} ps, read {read} "
+              f"({reads[read - 1]} to {reads[read]}); smallest sense swing {worst_of['sense_swing_mv']:.2f} mV, "
+              f"read {low} (address {reads[low]})")
     if "worst_vce_device" in details:
         print(f"largest Vce: {details['worst_vce_device']}")
     for read, plane in details["errors"]:

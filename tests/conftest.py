@@ -26,8 +26,14 @@ def ramp(time, at, low, high, width=20e-12):
     return low + (high - low) * fraction
 
 
-def synthetic_read(reads, delays, period=250e-12, planes=1, polarity=(1,), swing=0.24):
-    """A read bench whose latch input of each plane moves `delays[k]` after read k's address edge."""
+def synthetic_read(reads, delays, period=250e-12, planes=1, polarity=(1,), swing=0.24, words=None):
+    """A read bench whose latch input of each plane moves `delays[k]` after read k's address edge.
+
+    The ROM holds `words`, by default the sine table.
+    """
+    def stored(address, plane):
+        return (words[address] >> plane) & 1 if words else bit(address, plane)
+
     start = 0.5e-9
     edges = [start + k * period for k in range(len(reads) + 1)]
     plan = {
@@ -54,7 +60,7 @@ def synthetic_read(reads, delays, period=250e-12, planes=1, polarity=(1,), swing
     # latch input, sense input and output of each plane
     for plane in range(planes):
         sign = polarity[plane]
-        target = [swing * (1 if bit(address, plane) else -1) for address in reads]
+        target = [swing * (1 if stored(address, plane) else -1) for address in reads]
         latch = np.full_like(time, target[0])
         for index in range(1, len(reads)):
             at = plan["address_times"][index] + delays[index]
