@@ -55,10 +55,10 @@ C {sg13g2_pr/cap_cmim.sym} 1500 440 0 0 {name=CREF model=cap_cmim w=1.2e-05 l=1.
 C {devices/lab_pin.sym} 1500 410 0 1 {name=l25 sig_type=std_logic lab=REF}
 C {devices/lab_pin.sym} 1500 470 0 1 {name=l26 sig_type=std_logic lab=VCC}
 T {216 fF: holds REF against the Q2 base kick} 1540 390 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 100 660 0 0 {name=RL w=1e-06 l=2.31e-06 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 100 660 0 0 {name=RL w=1e-06 l=2.40e-06 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 630 0 1 {name=l27 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 100 690 0 1 {name=l28 sig_type=std_logic lab=NP}
-T {667 ohm: 0.4 V swing at 0.6 mA, Q2 Vbc below 0.35 V} 140 610 0 0 0.2 0.2 {}
+T {690 ohm: 0.41 V swing at 0.6 mA, unselected margin above 300 mV with slow transistors and fast passives at 85 C, Q2 Vbc below 0.35 V} 140 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 800 660 0 0 {name=RS1 w=1e-06 l=1.963e-05 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 800 630 0 1 {name=l29 sig_type=std_logic lab=NP}
 C {devices/lab_pin.sym} 800 690 0 1 {name=l30 sig_type=std_logic lab=TAP}
