@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan of drover-rom was reviewed before any circuit was designed, and a second review of the plan came
-later. Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the
-fix that was built (or the reason there is none), the test or run that covers it, and its status in the
-current release. Figures name the run that made them. The schematic read runs are `signoff run
-signoff/drover_rom.toml` and `signoff sim signoff/drover_rom.toml read4g --corner tt`.
+The plan of drover-rom was reviewed before any circuit was designed, a second review of the plan came later,
+and the revised plan was reviewed again after the first release (RR-1 to RR-5). The cases met while building the
+second release follow as NC-1 to NC-5. Each fault below was shown with a concrete failing case. The table keeps
+the case, its severity, the fix that was built (or the reason there is none), the test or run that covers it,
+and its status in the current release (0.2.0). Figures name the run that made them: the read figures come from
+`signoff sim signoff/drover_rom.toml read4g --corner CORNER` with plane 0 extracted, the block figures from the
+same command with the block bench named.
 
 .. list-table::
    :header-rows: 1
@@ -25,14 +27,14 @@ signoff/drover_rom.toml` and `signoff sim signoff/drover_rom.toml read4g --corne
        is VCC - 0.3 V whatever the inputs. A 100 ohm resistor above the tail keeps the source's Vce below
        1.4 V at fast_hot.
      - nor3 bench, all eight input states, row nor3_input_vbc (at most 0.35 V) at every corner.
-     - met: at most 0.330 V (slow_cold)
+     - met: at most 0.330 V (slow_cold), 0.331 V at the slow, cold, 2.625 V crossing
    * - DR-2
      - The column step charges about 46 fF of bit line through a 0.33 V excursion, so the bit-line term is 25
        to 34 ps rather than 10 to 14 ps.
      - serious
      - Pull-ups at the cell's size, 0.6 mA line current, the column step budgeted at 25 ps.
      - read4g access_ps at every corner, and the worst transition printed by the read measurement.
-     - met on the schematic at tt, slow_cold and slow_hot (worst 126.7 ps, the 63 to 0 step); fast_hot not measured
+     - met at every corner with plane 0 extracted (worst 132.1 ps at slow_hot, the 63 to 0 step on plane 0, in the CI run)
    * - DR-3
      - A shift current mirrored from IREF cannot follow VCC, so at slow_cold no line source conducts and at
        fast_hot every column conducts.
@@ -43,7 +45,7 @@ signoff/drover_rom.toml` and `signoff sim signoff/drover_rom.toml read4g --corne
        the NOR3.
      - cs_driver bench, rows select_settling (at most 10 mV) and select_unselected_margin (at least 300 mV)
        at every corner; servo bench; read4g at every corner.
-     - met in the cs_driver bench (at most 2.24 mV, at least 313 mV); read at fast_hot not measured
+     - met: cs_driver bench at most 1.65 mV and at least 324 mV; read at every corner without error
    * - DR-4
      - Large pull-ups put the lines delta - VT ln(Nx) apart, and a delta from IREF times a poly resistor
        falls with the sheet, so the swing at fast_hot drops below 80 mV.
@@ -51,34 +53,34 @@ signoff/drover_rom.toml` and `signoff sim signoff/drover_rom.toml read4g --corne
      - Pull-ups at the cell's size and density. Delta is a current set by a voltage across a resistor of the
        same type as the delta resistor, so it does not follow the sheet.
      - read4g sense_swing_mv at every corner.
-     - met at tt, slow_cold and slow_hot (at least 116.7 mV); fast_hot not measured
+     - met at every corner (smallest 96.3 mV at fast_hot)
    * - DR-5
      - Bias sinks under VCC-referenced nodes see Vce of 1.9 to 2.04 V at fast_hot.
      - serious
      - A diode-connected npn13G2 or a cascode above every such sink.
      - read4g vce_max_v over every npn13G2 of the ROM, bias included (636 devices), at every corner.
-     - met at tt, slow_cold and slow_hot (at most 1.315 V); fast_hot, the binding corner, not measured
+     - met at every corner: at most 1.422 V at fast_hot (xrom.xbias.xqh), 643 devices
    * - DR-6
      - A single-instance latch input pair has 3 sigma of about 11.3 mV, so one seed set in three fails
        12 mV.
      - serious
      - Each master data transistor is four repeated instances.
      - offset bench, 30 fixed-seed samples at typical, row latch_offset.
-     - met: -6.6 to 7.4 mV
+     - met: -8.2 to 8.1 mV with the latch biased from the bias cell (offset bench, 30 samples at tt)
    * - DR-7
      - The old word line falls to VPU in 37 ps on 0.6 mA, and the old column's bases fall in 38 ps, so two
        columns conduct for about 25 ps on the 7 to 0 step.
      - serious
      - Word-line pull-down 0.9 mA, and a select pull-down of its own in the cs_driver.
      - read4g access_ps at slow_cold and slow_hot.
-     - met on the schematic at slow_cold and slow_hot
+     - met at slow_cold and slow_hot
    * - DR-8
      - About 500 VBIC devices over 25 ns take about 9 minutes a run, which crowds the 30-minute CI.
      - serious
      - read4g saves only the nodes its figures need and is timed at every corner; faults aim at short
        benches.
      - read4g prints run_seconds at each corner.
-     - open: 382 to 450 s at tt and up to 625 s at slow_hot with eight runs side by side; fast_hot times out at 14 minutes
+     - open: 802 s at tt, 1378 s at slow_cold, 831 s at slow_hot and 963 s at fast_hot in the CI run, which took 25 minutes; the read benches now allow 25 minutes each
    * - DR-9
      - Access taken at the last zero crossing reports early on a row step, where the latch input sits near
        zero while the swing builds.
@@ -94,14 +96,15 @@ signoff/drover_rom.toml` and `signoff sim signoff/drover_rom.toml read4g --corne
        series input resistors, so the data lines swing about 120 mV. VSA is VCC - 0.10 V, and the common-base
        pair is Nx=2, to keep the pull-up Vbc below 0.15 V with the larger swing.
      - read4g sense_swing_mv at every corner.
-     - met at tt, slow_cold and slow_hot; fast_hot not measured
+     - met at every corner (read4g smallest 96.3 mV at fast_hot; plane bench at least 95.3 mV)
    * - SR-2
      - No figure covered the select servo's stability or start-up, so an unstable or stuck servo would pass
        every read.
      - serious
      - A servo bench with named figures for start-up from a supply ramp and for the step response.
-     - servo bench, rows servo_stability (at least 45 degrees), servo_startup_error (at most 3 mV) and servo_startup_current (at most 16 mA) at every corner.
-     - stability and final error met; start-up current open (37.3 to 89.4 mA), listed in signoff/pending
+     - servo bench, locked rows servo_phase_margin (at least 45 degrees) and servo_startup (at most 3 mV), and
+       the project's servo_startup_current and servo_startup_surge, at every corner.
+     - phase margin and final error met; start-up surge fixed (RR-1); servo_startup_current out of reach, listed in signoff/pending
    * - SR-3
      - No bench was told to use the extracted plane, and the plane to be drawn was not named, so a
        comparison of model and extracted access could take the worst bit from a schematic plane.
@@ -109,5 +112,85 @@ signoff/drover_rom.toml` and `signoff sim signoff/drover_rom.toml read4g --corne
      - Plane 0 is the drawn plane. Its bit changes most often in the ascending sweep (seven times), so it
        carries the worst access. Once drawn, read4g and read5g include its extracted netlist and the model
        comparison takes its access from that plane's bit.
-     - Layout and model releases.
-     - open: not built yet, listed in signoff/pending
+     - read4g, read5g and read6g through the models configuration's plane0 layout key; the model comparison in the next release.
+     - fixed: plane 0 is drawn and every read bench reads it extracted; the model comparison is not built yet
+   * - RR-1
+     - A fixed floor on the servo output cannot serve every corner, since the shift runs from 0.40 V to 0.95 V: a
+       floor fit for slow_cold lets about 55 mA flow at fast_hot while starting, one safe at fast_hot holds the
+       selected node 0.3 V below VBL at slow_cold.
+     - serious
+     - A clamp on VSH that senses the replica select node itself, engaging at VBL + 80 mV, with a catch from IREF
+       that keeps the clamp close to its threshold during the ramp.
+     - servo bench at both supply ends of every corner: servo_startup (at most 3 mV), servo_startup_surge (at
+       most 4 mA above the settled current) and servo_startup_current (16 mA).
+     - surge met (0.23 to 2.43 mA in the CI run, 3.34 mA at the crossings); servo_startup_current out of reach (16.85 to 18.18 mA)
+   * - RR-2
+     - The build writes planes 1 and 2 before any extraction exists, so on a clean clone their loads cannot come
+       from plane 0's extraction.
+     - serious
+     - make extracts plane 0 with `signoff extract` before it writes planes 1 and 2, and raises their floorplan
+       loads to plane 0's extracted ones.
+     - the clean-clone CI run.
+     - fixed
+   * - RR-3
+     - Magic names unlabelled inner nets by position, so DH, DL and the bit lines of the extracted plane have no
+       stable names.
+     - serious
+     - Every probed inner net of plane 0 is labelled with its schematic name in layout/plane0.tcl; a missing trace
+       fails the measurement.
+     - read4g prints plane 0's access and swing; tests/test_measure.py, test_missing_trace_fails.
+     - fixed
+   * - RR-4
+     - A plane bench driven from bench sources cannot follow VBL across corners.
+     - minor
+     - The plane bench drives plane 0 from real wl_driver and cs_driver cells, with the bias cell and its servo,
+       and loads it with a latch.
+     - plane bench, plane_sense_swing at every corner.
+     - met: at least 95.3 mV (fast_hot), no bit error
+   * - RR-5
+     - The pull-up stack row used VSA = VCC - 0.25 V and left out the drop across the series input.
+     - minor
+     - The row uses the built VSA = VCC - 0.10 V and the column bench's real series inputs.
+     - column bench, pullup_headroom at every corner.
+     - met: at most 0.135 V (slow_hot)
+   * - NC-1
+     - The whole ROM had no operating point at fast_hot, so the rows that fast_hot binds had no figure. Three
+       causes: rail followers diode-connected across the supply, a select follower held in saturation by a diode
+       from VCC, and latches whose holding stage started from its balance point.
+     - serious
+     - Emitter ballast on the rail followers, the select follower's collector fed from NP, a defined start for
+       every latch, and an ideal DAC tail replaced by a resistor (doc/notes/fast-hot-operating-point.md).
+     - read4g at fast_hot; servo bench with 30 samples at slow_hot; column bench at fast_hot.
+     - fixed for the nominal corners and the servo samples; the column bench under mismatch still loses its
+       operating point in most samples (NC-5)
+   * - NC-2
+     - Start-up surge: while the supply ramps the servo winds down and every select node rises, so all 48 line
+       sources conduct (37 to 89 mA).
+     - serious
+     - The start-up clamp of RR-1.
+     - servo bench, as RR-1.
+     - fixed, as RR-1
+   * - NC-3
+     - Bench stand-ins: the servo bench fed its drivers from a behavioural source and the offset bench biased the
+       latch from ideal current sources, so neither saw the real blocks.
+     - minor
+     - The servo bench drives its drivers from the real column decoder and three address buffers at a held
+       address; the offset bench biases the latch and clock buffer from the bias cell with IREF.
+     - servo and offset benches.
+     - fixed: latch_offset -8.2 to 8.1 mV (3 sigma, 30 samples, tt)
+   * - NC-4
+     - The data lines were estimated at 10 fF for about 100 um of wire; the drawn plane has 12.8 fF.
+     - minor
+     - Planes 1 and 2 take the larger of their floorplan loads and plane 0's extracted ones (bit line 10.3 fF,
+       data line 12.8 fF, rail 57.3 fF).
+     - make prints the loads it used; read4g at every corner.
+     - fixed
+   * - NC-5
+     - Select offset under mismatch: each cs_driver's own offset reaches its line sources, 20.4 mV sigma with 1 um
+       rhigh shift resistors, so the pull-up saturates in some samples and the swing shrinks in others.
+     - serious
+     - Shift resistors in rppd (0.41 and 0.65 % mismatch) and a wider sink emitter resistor: 14.5 mV sigma. The
+       shift sink's Vbe, multiplied by the ratio of shift to emitter resistance, is what remains
+       (doc/notes/pullup-headroom-mismatch.md).
+     - servo bench with 30 samples at slow_hot (servo_select_offset_mv); studies/mismatch.toml (`make mismatch`).
+     - open, listed in signoff/pending

@@ -1,5 +1,50 @@
 # Changelog
 
+## 0.2.0
+
+Second release: every sign-off corner read, the start-up surge fixed, and bit plane 0 drawn in Magic and read
+extracted inside the whole ROM. Figures are from the CI run of this release (`.ci/run`, which calls `make check`
+and so `signoff run` on signoff/drover_rom.toml and signoff/plane0.toml; 25 minutes on a clean clone). E marks a
+figure read with plane 0 extracted, S a schematic-only figure.
+
+Met:
+- Read at 4 GHz with no bit error at tt, slow_cold, slow_hot and now fast_hot, with plane 0 extracted (read_4g,
+  read_typical, E), and at 5 GHz at tt (read_5g, E). The 6 GHz stretch read has no error at tt.
+- Access 90.3 ps (tt), 101.7 ps (slow_cold), 132.1 ps (slow_hot) and 80.1 ps (fast_hot) against 160 ps (access, E).
+  The worst read is the 63 to 0 step on plane 0 at every corner.
+- Sense-input swing at least 96.3 mV, at fast_hot (sense_swing, E).
+- Largest npn13G2 Vce 1.422 V at fast_hot over 643 devices (vce_max, E), with 5 % margin.
+- Supply current 45.7 mA at tt (supply_current, E), with 9 % margin.
+- Latch offset -8.2 to 8.1 mV, 3 sigma of 30 samples at tt, the latch now biased from the bias cell (latch_offset, S).
+- Servo phase margin 75.5 to 110.6 deg and final error at most 0.95 mV after a supply ramp (the locked rows
+  servo_phase_margin and servo_startup, S), with the drivers fed from the real column decoder.
+- Start-up surge at most 2.43 mA above the settled current at both supply ends of every corner (servo_startup_surge,
+  S), from a clamp on the servo output that tracks VCC and 2 Vbe; it was 37 to 89 mA.
+- Bit plane 0 drawn by layout/plane0.tcl: DRC clean, LVS match, extracted, and read by real drivers with a sense
+  swing of at least 95.3 mV and no bit error at every corner (signoff/plane0.toml, SIGNOFF PASS).
+- The block rows at every corner: NOR3 input Vbc, select settling and margin, pull-up headroom.
+- Two planted faults caught: a NOR3 load drawn at twice its length (nor3_input_vbc) and a missing via on the low
+  line sources of plane 0 (lvs).
+
+Changed in the circuit: emitter ballast on the array rail's followers; the select driver's follower collector fed
+from NP instead of a diode across the supply (it was saturated at the slow corners), its shift resistors in rppd
+for matching, and its load resistor lengthened for margin at the crossings; every latch starts from a defined
+state in the benches.
+
+Recorded outside CI: the crossings of the specification's ranges (doc/crossings.rst, `make crossings`), the data
+patterns read at slow_hot (doc/data_patterns.rst, `make patterns`), and the select offset under mismatch
+(doc/notes/pullup-headroom-mismatch.md).
+
+Pending (signoff/pending):
+- servo_startup_current: 16.85 to 18.18 mA against the project's 16 mA, out of reach after three recorded attempts,
+  since the selected column's line sources alone bring the settled current to 15.3 to 17.4 mA.
+- The column rows under mismatch at slow_hot (studies/mismatch.toml): most samples find no operating point in the
+  latches yet; the pull-up Vbc reached 0.168 V against 0.15 V in the samples that did.
+- The crossings are not sign-off corners; select_unselected_margin was mended there.
+- Not built yet: the real-number model and its comparison, the phase accumulator with its flow, the datasheet,
+  and the planted faults of the model and the logic.
+- Stretch, printed only: access_spread is 20.8 ps at slow_cold and 35.6 ps at slow_hot against 20 ps.
+
 ## 0.1.0
 
 First release: the whole 64x3-bit ROM as first-cut transistors (xschem leaf cells with SPICE levels above

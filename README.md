@@ -32,50 +32,71 @@ so the select level tracks supply and temperature while the decoders stay refere
 
 ## Results
 
-Figures are from transistor-level schematics in ngspice, with the wire loads of the floorplan. None is from an
-extracted layout yet. They come from the run `signoff run signoff/drover_rom.toml` of this release (CI), and the
-read times are those of that run, with eight simulations side by side.
+Figures come from transistor-level simulation in ngspice with the kit's npn13G2 self-heating on. Bit plane 0 is
+drawn (layout/plane0.tcl) and every read bench reads it extracted (E); the other blocks, and planes 1 and 2 with
+wire loads raised to plane 0's extracted ones, are schematics (S). The figures of the first table come from the
+CI run of this release (`.ci/run`, which runs `signoff run signoff/drover_rom.toml` and `signoff run
+signoff/plane0.toml`); the read times are those of that run, with up to eight simulations side by side.
 
-Specification rows (S: schematic, n/m: not measured):
+Specification rows (E: read with plane 0 extracted, S: schematic only; n/b: not built):
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
-| read at 4 GHz, bit errors (read_typical, read_4g) | 0 | 0 S | 0 S | 0 S | n/m, no operating point |
-| read at 5 GHz, bit errors (read_5g) | 0 at tt | 0 S | | | |
-| access, worst transition (access) | at most 160 ps | 84.2 ps S | 94.3 ps S | 126.7 ps S | n/m |
-| sense-input swing, worst read (sense_swing) | at least 80 mV | 116.7 mV S | 128.7 mV S | 118.2 mV S | n/m |
-| largest npn13G2 Vce, 636 devices (vce_max) | at most 1.5 V | 1.315 V S | 1.298 V S | 1.254 V S | n/m |
-| supply current while reading (supply_current) | at most 50 mA at tt | 45.8 mA S | | | |
-| latch offset, 3 sigma of 30 samples (latch_offset) | within 12 mV at tt | -6.6 to 7.4 mV S | | | |
-| model against extracted access (model_agreement) | at most 15 ps | not built | | | |
-| phase accumulator bench, reset and flow (logic rows) | | not built | | | |
-| read at 6 GHz, bit errors (read_6g, stretch) | 0 at tt | 0 S | | | |
-| access spread (access_spread, stretch) | at most 20 ps | 13.9 ps S | 17.0 ps S | 36.5 ps S | n/m |
+| read at 4 GHz, bit errors (read_typical, read_4g) | 0 | 0 E | 0 E | 0 E | 0 E |
+| read at 5 GHz, bit errors (read_5g) | 0 at tt | 0 E | | | |
+| access, worst transition (access) | at most 160 ps | 90.3 ps E | 101.7 ps E | 132.1 ps E | 80.1 ps E |
+| sense-input swing, worst read (sense_swing) | at least 80 mV | 116.2 mV E | 127.7 mV E | 118.1 mV E | 96.3 mV E |
+| largest npn13G2 Vce, 643 devices (vce_max) | at most 1.5 V | 1.318 V E | 1.390 V E | 1.271 V E | 1.422 V E |
+| supply current while reading (supply_current) | at most 50 mA at tt | 45.7 mA E | | | |
+| latch offset, 3 sigma of 30 samples (latch_offset) | within 12 mV at tt | -8.2 to 8.1 mV S | | | |
+| servo phase margin (servo_phase_margin) | at least 45 deg | 99.2 deg S | 83.6 deg S | 75.5 deg S | 110.6 deg S |
+| servo error after a supply ramp from 0 V (servo_startup) | at most 3 mV | 0.18 mV S | 0.74 mV S | 0.95 mV S | 0.22 mV S |
+| model against extracted access (model_agreement) | at most 15 ps | n/b | | | |
+| phase accumulator bench, reset and flow (logic rows) | | n/b | | | |
+| read at 6 GHz, bit errors (read_6g, stretch) | 0 at tt | 0 E | | | |
+| access spread (access_spread, stretch) | at most 20 ps | 14.7 ps E | 20.8 ps E, missed | 35.6 ps E, missed | 13.2 ps E |
 
-Project rows, from the block benches:
+Rows held with less than 10 % margin: vce_max at fast_hot (1.422 V, 5 %, on the bias cell's VBS helper
+xrom.xbias.xqh) and at slow_cold (1.390 V, 7 %, on a select driver's collector follower QD), and supply_current
+(45.7 mA, 9 %). The worst access at every corner is the first read of the sweep (63 to 0, every address bit
+switching) on plane 0, the drawn plane. The read at 4 GHz took 802 s at tt, 1378 s at slow_cold, 831 s at slow_hot
+and 963 s at fast_hot in that run, and the whole CI run 25 minutes.
+
+Project rows, from the block benches (all S except plane_sense_swing, which is E):
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
 | NOR3 input forward Vbc (nor3_input_vbc) | at most 0.35 V | 0.306 V | 0.330 V | 0.324 V | 0.278 V |
-| select node against VBL 60 ps after the edge (select_settling) | at most 10 mV | 0.81 mV | 0.33 mV | 0.89 mV | 2.24 mV |
-| unselected select node below VBL (select_unselected_margin) | at least 300 mV | 364 mV | 404 mV | 378 mV | 313 mV |
-| select servo phase margin (servo_stability) | at least 45 deg | 99.1 deg | 78.0 deg | 74.7 deg | 118.3 deg |
-| servo error after a 1 us supply ramp (servo_startup_error) | at most 3 mV | 0.19 mV | 0.60 mV | 0.89 mV | 0.67 mV |
-| select path peak current during the ramp (servo_startup_current) | at most 16 mA | 89.4 mA, missed | 37.3 mA, missed | 44.9 mA, missed | 46.5 mA, missed |
-| pull-up forward Vbc (pullup_headroom) | at most 0.15 V | 0.111 V | 0.108 V | 0.137 V | 0.114 V |
+| select node against VBL 60 ps after the edge (select_settling) | at most 10 mV | 0.75 mV | 0.87 mV | 0.54 mV | 1.65 mV |
+| unselected select node below VBL (select_unselected_margin) | at least 300 mV | 377 mV | 418 mV | 391 mV | 324 mV |
+| start-up surge above the settled current, 2.375 and 2.625 V (servo_startup_surge) | at most 4 mA | 1.88 mA | 2.43 mA | 1.66 mA | 1.03 mA |
+| select path peak current during the ramp, 2.375 and 2.625 V (servo_startup_current) | at most 16 mA | 17.92 mA, missed | 18.18 mA, missed | 16.88 mA, missed | 17.59 mA, missed |
+| pull-up forward Vbc (pullup_headroom) | at most 0.15 V | 0.107 V | 0.103 V | 0.135 V | 0.107 V |
+| drawn plane 0 read by real drivers, sense swing (plane_sense_swing, signoff/plane0.toml) | at least 80 mV | 114.9 mV E | 127.8 mV E | 118.5 mV E | 95.3 mV E |
 
-The read at 4 GHz ran for 382 to 450 s at tt, 453 to 598 s at slow_cold and 506 to 625 s at slow_hot over the
-three CI runs of this release (ngspice time, one thread each, eight runs side by side). Each CI run took 15 minutes.
-At fast_hot ngspice finds no operating point for the whole ROM, so the read rows have no figure there
-(doc/notes/fast-hot-operating-point.md). The worst access is the first read of the sweep (63 to 0, every address
-bit switching) on plane 0.
+nor3_input_vbc holds with 6 % margin at slow_cold and select_unselected_margin with 8 % at fast_hot.
+servo_startup_current is out of reach: its 16 mA was set when the bench held every column unselected, and with
+the real column decoder the settled current alone is 15.3 to 17.4 mA (doc/notes/servo-startup-surge.md and the
+three attempt records beside it). The plane bench read plane 0 without a bit error at every corner.
 
-Items not met or not built yet are listed in signoff/pending, which `make check` prints after the sign-off run.
+Bit plane 0 passes DRC with no error, matches its schematic in LVS and is extracted in the same CI run
+(`signoff run signoff/plane0.toml`, SIGNOFF PASS). It measures 87.4 um by 80.6 um:
+
+![Bit plane 0](doc/figures/plane0_layout.png)
+
+Studies outside CI, each with its command and results:
+- doc/crossings.rst: every block bench at the eight crossings of the supply, temperature and process ranges
+  (`make crossings`). Every block works there; three rows hold with less than 3 % margin.
+- doc/data_patterns.rst: plane 0 rewritten with the hardest data patterns and read at slow_hot (`make patterns`).
+- doc/notes/pullup-headroom-mismatch.md: the column bench under mismatch (`make mismatch`, studies/mismatch.toml)
+  and the select offset of the servo bench under mismatch. This is open.
+
+Items not met or not built yet are listed in signoff/pending, which `make check` prints after the sign-off runs.
 
 ## Getting started
 
-The flow needs these tools on PATH: `signoff` (the project's sign-off, required), ngspice 45, xschem, GNU make
-and Python 3 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `SIGNOFF PASS` from
+The flow needs these tools on PATH: `signoff` (the project's sign-off, required), ngspice 45, xschem, Magic,
+KLayout, GNU make and Python 3 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `SIGNOFF PASS` from
 `signoff run` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list.
 
 To set up the Python environment, build every netlist and stimulus, and read the ROM at typical:
@@ -87,6 +108,8 @@ To run the tests and the whole sign-off on every configuration:
     make check
 
 `make blocks` runs the NOR3 and select-driver benches at typical and keeps their output in build/blocks.
+`make layout` draws bit plane 0 and redraws its figure, `make extract` extracts it, and `make crossings`,
+`make patterns` and `make mismatch` run the studies above.
 
 ## Ports
 
@@ -121,12 +144,15 @@ The table is computed in drover/table.py, and the three plane netlists are writt
 | Folder | Holds |
 |---|---|
 | cells/ | xschem leaf schematics, one block each |
+| layout/ | the Magic script that draws bit plane 0, its KLayout device generator and the figure script |
 | spice/ | the hand-written levels above them: row_decoder, column_decoder, rom |
 | benches/ | ngspice benches |
 | drover/ | Python: the sine table, the plane and stimulus writers, and the read measurements |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | measurement and table tests, with their inputs in tests/cases/ |
-| doc/ | the design review, and doc/notes with one note per design failure met (cause and fix) |
+| signoff/ | the sign-off configurations (drover_rom and plane0), the locked limits and the pending list |
+| studies/ | configurations and scripts of the runs outside CI: crossings, data patterns, mismatch |
+| tests/ | measurement, table and pattern tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the design review, the crossing and data-pattern studies, doc/notes with one note per design failure met (cause and fix), and doc/figures |
 
-Generated files (cell netlists, plane netlists, stimuli, saved-node lists) are written under build/ by make and
-never committed.
+Generated files (cell netlists, plane netlists, the plane 0 GDS and its extraction, stimuli, saved-node lists) are
+written under build/ by make and never committed. doc/figures/plane0_layout.png is generated by `make layout`
+(layout/figure.py) and committed.

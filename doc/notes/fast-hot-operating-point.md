@@ -41,5 +41,12 @@ converges at fast_hot with their self-heating on.
 
 ## Result
 
-See the README's results table for the read rows at fast_hot, made by
-`signoff sim signoff/drover_rom.toml read4g --corner fast_hot`.
+In the CI run of this release read4g at fast_hot reads without a bit error (access 80.1 ps, sense swing 96.3 mV,
+vce_max 1.422 V) in 963 s of ngspice time, within its 25-minute time-out. The benches' DAC loads now draw their
+tail current through a resistor instead of an ideal current source, which left the emitters' node without a DC
+path whenever an iteration turned the pair off; a singular matrix at those nodes showed in a failing run, but this
+change alone did not make that run converge.
+
+Still open: the column bench under mismatch at slow_hot loses its operating point in most samples, and switching
+off the self-heating of either stage of the latches lets the one sample tried converge
+(pullup-headroom-mismatch.md).

@@ -49,14 +49,17 @@ QD a follower from NP):
 | fast_hot, 2.375 V | 104.5 | 0.08 | 17.73 | 16.63 | 1.10 |
 | fast_hot, 2.625 V | 110.6 | 0.23 | 17.68 | 17.39 | 0.29 |
 
-At the crossings of doc/crossings.rst the surge reaches 3.44 mA (ff, -40 C, 2.375 V).
+These runs were made before the select driver's load resistor RL was lengthened from 2.31 to 2.40 um. The CI run
+of this release, with the longer RL, gives a peak of 16.85 to 18.18 mA and a surge of 0.23 to 2.43 mA over the
+same eight cases of the four corners. At the crossings of doc/crossings.rst the surge reaches 3.34 mA (fast
+passives and slow transistors at -40 C, 2.375 V).
 
 ## Why the 16 mA limit is still missed
 
 The row was set at 16 mA when the bench held every column unselected, to keep the whole ROM under 50 mA while it
 starts. The surge itself is now gated by servo_startup_surge (at most 4 mA above the settled current, since the
 whole ROM draws 45.8 mA at tt). servo_startup_current stays at 16 mA, marked out of reach with the three attempts
-below, and is listed in signoff/pending with its best figure, 16.96 mA at slow_hot.
+below, and is listed in signoff/pending with its best figure, 16.85 mA at slow_hot.
 
 With a real decoder one column is always selected, and its six line sources draw 0.6 mA each in normal operation.
 The settled current is therefore 15.3 to 17.4 mA, at or near the limit before any surge. The earlier bench held
@@ -66,12 +69,6 @@ need to allow for the selected column.
 
 ## Attempts
 
-Each attempt was run on the servo bench above, at tt unless stated otherwise.
-
-1. The comparator clamp alone, at VBL + 100 mV, with a VBS floor on VSH at 0.59 V. K had to rise about 0.7 V
-   before the clamp acted. With 0.2 pF and 20 k for 48 degrees of clamp loop margin the peak was 24.5 mA, with
-   0.5 pF and 59 degrees it was 27.7 mA. Without compensation the clamp loop had no phase margin and rang, at 21.0 mA.
-2. The catch from IREF added, without RKE. The peak fell to 17.2 to 18.5 mA over the five cases, but K sat only
-   55 mV below O at slow_hot and 79 mV at fast_hot, where QKF drew about 2 uA in normal operation.
-3. RKE and the 80 mV threshold, the present circuit. The peak was 17.0 to 18.4 mA over the five cases, and
-   16.96 to 18.26 mA with the present cs_driver over the nine cases of the table.
+Each attempt has its own record: servo-startup-attempt-1.md (comparator clamp with a VBS floor, 21.0 to 27.7 mA),
+servo-startup-attempt-2.md (a catch from IREF, 17.2 to 18.5 mA) and servo-startup-attempt-3.md (RKE and an 80 mV
+threshold, the present circuit, 16.85 to 18.18 mA).
