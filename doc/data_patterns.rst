@@ -91,7 +91,8 @@ The target fails if a run or a measurement fails, or if any pattern reads with a
 Results
 -------
 
-All runs are at slow_hot (ss, 2.375 V, 85 C, wcs), with the ascending sweep and the column 7 to 0 and 3 to 4
+The results below are from the run of ``make patterns`` of release 0.2.0, with the select driver of that
+release. All runs are at slow_hot (ss, 2.375 V, 85 C, wcs), with the ascending sweep and the column 7 to 0 and 3 to 4
 steps of every row at 4 GHz. The access is from the address edge to half the settled swing at the latch input,
 and the sense swing is the smallest differential swing at the sense-amplifier input at the sampling edge. Both are
 the worst over all three planes. Because planes 1 and 2 are the same in every run, plane 0's own worst cases are
@@ -110,46 +111,46 @@ given too.
      - Plane 0 swing (mV)
    * - sine
      - 0
-     - 129.5
+     - 132.5
      - 63 to 0, plane 0
-     - 118.2
-     - 129.5 (63 to 0)
-     - 118.2 (address 21)
+     - 117.8
+     - 132.5 (63 to 0)
+     - 117.8 (address 21)
    * - columns
      - 0
-     - 109.9
+     - 128.5
      - 63 to 0, plane 2
-     - 118.8
-     - 95.1 (3 to 4)
-     - 126.1 (address 0)
+     - 118.4
+     - 100.0 (3 to 4)
+     - 125.7 (address 0)
    * - rows
      - 0
-     - 109.8
+     - 128.4
      - 63 to 0, plane 2
-     - 118.8
-     - 107.3 (63 to 0)
-     - 122.5 (address 7)
+     - 118.4
+     - 113.2 (63 to 0)
+     - 122.0 (address 7)
    * - checkerboard
      - 0
-     - 109.8
+     - 128.4
      - 63 to 0, plane 2
-     - 118.8
-     - 105.0 (3 to 4)
-     - 119.6 (address 7)
+     - 118.4
+     - 124.2 (3 to 4)
+     - 119.1 (address 7)
    * - diagonal
      - 0
-     - 132.3
+     - 135.0
      - 7 to 0 in row 0, plane 0
-     - 116.0
-     - 132.3 (7 to 0)
-     - 116.0 (address 45)
+     - 115.8
+     - 135.0 (7 to 0)
+     - 115.8 (address 27)
    * - inverse_diagonal
      - 0
-     - 132.3
+     - 135.0
      - 7 to 0 in row 0, plane 0
-     - 116.0
-     - 132.3 (7 to 0)
-     - 116.0 (address 45)
+     - 115.8
+     - 135.0 (7 to 0)
+     - 115.8 (address 27)
 
 Every pattern reads without a bit error, within the 160 ps access limit and above the 80 mV swing limit.
 
@@ -157,8 +158,8 @@ With columns, rows and checkerboard in plane 0, plane 0 is faster than with the 
 larger, so the worst access of the ROM moves to plane 2 on the 63 to 0 step. A column with all its cells on one
 line is the easiest case for the sense amplifier, because the pull-up's line then has no unselected cell on it.
 
-The diagonal is the only pattern with a smaller margin than the sine table, by 2.8 ps of access and 2.2 mV of
-swing. Its smallest swing is at address 45, the lone 1 of column 5, with seven unselected cells on the pull-up's
+The diagonal is the only pattern with a smaller margin than the sine table, by 2.5 ps of access and 2.1 mV of
+swing. Its smallest swing is at address 27, the lone 1 of column 3, with seven unselected cells on the pull-up's
 line. The sine table's own smallest swing, at address 21, is the same kind of read with five unselected cells on
 that line, so the diagonal adds two cells, about 1.5 % of the line current. Its slowest read is the 7 to 0 step in
 row 0, where plane 0 changes from 0 to the lone 1 of column 0. Both differences are small against the limits, so
@@ -168,5 +169,5 @@ The inverse diagonal gives the same figures as the diagonal to the last printed 
 between its H and L sides (pull-ups, line sources, wire loads and sense-amplifier inputs), so the complement only
 turns the sign of every plane 0 waveform.
 
-The largest npn13G2 Vce was 1.254 V in every run, in the bias cell, so it does not depend on the stored data.
-Each read took 162 to 262 s of ngspice time on one thread, and the whole target took 23 minutes.
+The largest npn13G2 Vce was 1.271 V in every run, so it does not depend on the stored data. Each read took 217 to
+445 s of ngspice time on one thread, while a CI run shared the machine.
