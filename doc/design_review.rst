@@ -80,7 +80,7 @@ same command with the block bench named.
      - read4g saves only the nodes its figures need and is timed at every corner; faults aim at short
        benches.
      - read4g prints run_seconds at each corner.
-     - open: 802 s at tt, 1378 s at slow_cold, 831 s at slow_hot and 963 s at fast_hot in the CI run, which took 25 minutes; the read benches now allow 25 minutes each
+     - open: up to 1378 s at slow_cold in a CI run that shared the machine (25 minutes), 387 to 879 s in one that did not (17 minutes); the read benches now allow 25 minutes each
    * - DR-9
      - Access taken at the last zero crossing reports early on a row step, where the latch input sits near
        zero while the swing builds.

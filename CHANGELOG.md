@@ -4,7 +4,7 @@
 
 Second release: every sign-off corner read, the start-up surge fixed, and bit plane 0 drawn in Magic and read
 extracted inside the whole ROM. Figures are from the CI run of this release (`.ci/run`, which calls `make check`
-and so `signoff run` on signoff/drover_rom.toml and signoff/plane0.toml; 25 minutes on a clean clone). E marks a
+and so `signoff run` on signoff/drover_rom.toml and signoff/plane0.toml; 17 to 25 minutes on a clean clone). E marks a
 figure read with plane 0 extracted, S a schematic-only figure.
 
 Met:

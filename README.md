@@ -60,7 +60,8 @@ Rows held with less than 10 % margin: vce_max at fast_hot (1.422 V, 5 %, on the 
 xrom.xbias.xqh) and at slow_cold (1.390 V, 7 %, on a select driver's collector follower QD), and supply_current
 (45.7 mA, 9 %). The worst access at every corner is the first read of the sweep (63 to 0, every address bit
 switching) on plane 0, the drawn plane. The read at 4 GHz took 802 s at tt, 1378 s at slow_cold, 831 s at slow_hot
-and 963 s at fast_hot in that run, and the whole CI run 25 minutes.
+and 963 s at fast_hot in that run, which took 25 minutes while other studies shared the machine; a second
+clean-clone CI run of the same circuit alone took 17 minutes (387, 879, 410 and 479 s) and gave the same figures.
 
 Project rows, from the block benches (all S except plane_sense_swing, which is E):
 
