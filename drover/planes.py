@@ -4,7 +4,7 @@ import argparse
 import pathlib
 import re
 
-from drover.table import COLUMNS, PLANES, ROWS, TABLE, bit
+from drover.table import COLUMNS, PLANES, ROWS, bit
 
 PORTS = (" ".join(f"WL{row}" for row in range(ROWS)) + " "
          + " ".join(f"SEL{column}" for column in range(COLUMNS))
@@ -62,7 +62,6 @@ def netlist_loads(path):
 
 def plane_netlist(plane, loads=None, source="the floorplan", words=None, origin="the sine table"):
     loads = loads or wire_loads()
-    words = words or TABLE
     lines = [f"* bit plane {plane}, written by drover.planes from {origin}; do not edit",
              f"* wire loads from {source}",
              f".subckt plane{plane} {PORTS}"]
@@ -71,7 +70,7 @@ def plane_netlist(plane, loads=None, source="the floorplan", words=None, origin=
     for row in range(ROWS):
         for column in range(COLUMNS):
             address = 8 * row + column
-            line = f"H{column}" if (words[address] >> plane) & 1 else f"L{column}"
+            line = f"H{column}" if bit(address, plane, words) else f"L{column}"
             lines.append(f"xcell_{row}_{column} WL{row} {line} RAIL GND rom_cell")
 
     # line sources and pull-ups

@@ -8,7 +8,7 @@ import sys
 
 import numpy as np
 
-from drover.table import PLANES, TABLE, WORDS
+from drover.table import PLANES, WORDS, bit
 from drover.waveform import (MeasurementError, Waveforms, first_crossing, last_crossing,
                              mean_over, value_at, worst)
 
@@ -84,11 +84,6 @@ def access_of(time, signal, threshold, start, stop, sign):
 
 
 def measure(waves, plan, probes, vce_devices=None, table=None):
-    table = table or TABLE
-
-    def bit(address, plane):
-        return (table[address] >> plane) & 1
-
     reads = plan["reads"]
     first = plan["warmup"]
     period = plan["period"]
@@ -104,7 +99,7 @@ def measure(waves, plan, probes, vce_devices=None, table=None):
         for read in counted:
             when = edges[read + 1] + OUTPUT_SAMPLE * period
             latched = 1 if value_at(time, output, when) > 0 else 0
-            if latched != bit(reads[read], plane):
+            if latched != bit(reads[read], plane, table):
                 errors.append((read, plane))
 
     # latch input: settled swing and access
@@ -117,7 +112,7 @@ def measure(waves, plan, probes, vce_devices=None, table=None):
             start = address_edge(waves, plan, probes, read)
             if start is None:
                 continue
-            sign = 1 if bit(reads[read], plane) else -1
+            sign = 1 if bit(reads[read], plane, table) else -1
             access = access_of(time, signal, sign * settled / 2, start, edges[read + 1], sign)
             if access is not None:
                 accesses.append((access, (read, plane)))
@@ -128,7 +123,7 @@ def measure(waves, plan, probes, vce_devices=None, table=None):
     for plane in range(planes):
         signal = differential(waves, probes["sense_input"][plane])
         for read in counted:
-            sign = 1 if bit(reads[read], plane) else -1
+            sign = 1 if bit(reads[read], plane, table) else -1
             swings.append((-sign * value_at(time, signal, edges[read + 1]), (read, plane)))
 
     # find the worst access and smallest swing of each plane
@@ -140,7 +135,7 @@ def measure(waves, plan, probes, vce_devices=None, table=None):
                            "sense_swing_mv": -swing * 1e3, "swing_read": smallest}
 
     changing = [read for read in counted
-                if any(bit(reads[read], p) != bit(reads[read - 1], p) for p in range(planes))]
+                if any(bit(reads[read], p, table) != bit(reads[read - 1], p, table) for p in range(planes))]
     spread = [by_transition[read] for read in changing if read in by_transition]
 
     window = (edges[first], edges[len(reads)])

@@ -16,8 +16,9 @@ def magnitude(address):
 TABLE = [magnitude(address) for address in range(WORDS)]
 
 
-def bit(address, plane):
-    return (TABLE[address] >> plane) & 1
+def bit(address, plane, words=None):
+    """Bit `plane` of the word stored at `address`, from `words` or by default the sine table."""
+    return ((TABLE if words is None else words)[address] >> plane) & 1
 
 
 def row_of(address):

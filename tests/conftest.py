@@ -32,7 +32,7 @@ def synthetic_read(reads, delays, period=250e-12, planes=1, polarity=(1,), swing
     The ROM holds `words`, by default the sine table.
     """
     def stored(address, plane):
-        return (words[address] >> plane) & 1 if words else bit(address, plane)
+        return bit(address, plane, words)
 
     start = 0.5e-9
     edges = [start + k * period for k in range(len(reads) + 1)]
