@@ -22,9 +22,9 @@ def read_sequence():
     return reads
 
 
-def timing(frequency):
+def timing(frequency, reads=None, warmup=len(WARMUP)):
     period = 1.0 / frequency
-    reads = read_sequence()
+    reads = read_sequence() if reads is None else list(reads)
     edges = [START + k * period for k in range(len(reads) + 1)]
     return {
         "frequency": frequency,
@@ -34,7 +34,7 @@ def timing(frequency):
         "address_times": [edge + ADDRESS_DELAY for edge in edges[:len(reads)]],
         "stop": START + (len(reads) + 1) * period,
         "reads": reads,
-        "warmup": len(WARMUP),
+        "warmup": warmup,
     }
 
 
