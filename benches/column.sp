@@ -159,6 +159,17 @@ xlatch2 d2 d2_n ck ck_n q2 q2_n vbsl vcc 0 latch
 * Start the latches from a defined state: the slave stage holds while the clock is low, and an operating point
 * started from the balance of its cross-coupled pair may not converge.
 .nodeset v(q0)={vdd} v(q0_n)={vdd-0.3} v(q1)={vdd} v(q1_n)={vdd-0.3} v(q2)={vdd} v(q2_n)={vdd-0.3}
+* Start the master stages from the word held at the operating point (address 31 stores 1, 0, 1), and every
+* latch's emitter nodes near their levels. Under mismatch, a start from the slave alone lost the operating point
+* in most samples at slow_hot.
+.nodeset v(xlatch0.m)={vdd} v(xlatch0.m_n)={vdd-0.3} v(xlatch1.m)={vdd-0.3} v(xlatch1.m_n)={vdd}
+.nodeset v(xlatch2.m)={vdd} v(xlatch2.m_n)={vdd-0.3}
+.nodeset v(xlatch0.md)={vdd-0.9} v(xlatch0.mh)={vdd-0.52} v(xlatch0.mt)={vdd-1.62}
+.nodeset v(xlatch0.sd)={vdd-0.52} v(xlatch0.sh)={vdd-0.83} v(xlatch0.st)={vdd-1.62}
+.nodeset v(xlatch1.md)={vdd-0.9} v(xlatch1.mh)={vdd-0.52} v(xlatch1.mt)={vdd-1.62}
+.nodeset v(xlatch1.sd)={vdd-0.52} v(xlatch1.sh)={vdd-0.83} v(xlatch1.st)={vdd-1.62}
+.nodeset v(xlatch2.md)={vdd-0.9} v(xlatch2.mh)={vdd-0.52} v(xlatch2.mt)={vdd-1.62}
+.nodeset v(xlatch2.sd)={vdd-0.52} v(xlatch2.sh)={vdd-0.83} v(xlatch2.st)={vdd-1.62}
 
 * load each output with one DAC switch pair and its wire
 * The tail is a resistor that draws about 0.6 mA: an ideal current source on the emitters leaves their node
