@@ -16,9 +16,14 @@ EXTRACTED := build/extracted/plane0.spice
 ROM_INSTANCE := xrom a0 a0_n a1 a1_n a2 a2_n a3 a3_n a4 a4_n a5 a5_n clk clk_n \
                 q0 q0_n q1 q1_n q2 q2_n iref vcc 0 rom
 
-.PHONY: all venv netlist planes extract stimulus saves test read blocks signoff check clean
+.PHONY: all venv netlist planes extract stimulus saves model test read blocks signoff check clean
 
-all: netlist planes stimulus saves
+all: netlist planes stimulus saves model
+
+model: build/model/drover_rom_table.svh
+
+build/model/drover_rom_table.svh: drover/model_table.py drover/table.py | venv
+	$(PYTHON) -m drover.model_table $@
 
 venv: .venv/done
 
@@ -70,6 +75,52 @@ blocks: all
 	for bench in nor3 cs_driver; do \
 	  signoff sim $(CONFIG) $$bench --corner tt | tee build/blocks/$$bench.tt.txt; \
 	done
+
+.PHONY: logic spectra
+
+# Accumulator bench around the model in Verilator, and its reset test in Icarus
+logic: build/model/drover_rom_table.svh
+	$(PYTHON) -m drover.logic_bench
+	$(PYTHON) -m drover.logic_reset
+
+# Output spectra from the model, about 20 s; --samples 65536 gives the long records
+spectra: build/model/drover_rom_table.svh
+	$(PYTHON) -m drover.spectra --out build/spectra --figure doc/figures/spectra.png
+
+.PHONY: flow
+
+# Phase accumulator through the stock flow for ihp-sg13g2, about 2.5 minutes on 2 cores
+flow:
+	bash logic/flow.sh
+
+.PHONY: figures
+
+FIGURE_CORNERS := tt slow_hot slow_cold fast_hot
+
+# The 4 GHz read at four corners, two at a time, then the datasheet figures, outside CI
+figures: all
+	@mkdir -p build/figures
+	for pair in "tt slow_hot" "slow_cold fast_hot"; do \
+	  for corner in $$pair; do \
+	    signoff sim $(CONFIG) read4g --corner $$corner --out build/signoff/figures.$$corner \
+	      > build/figures/read4g.$$corner.txt 2>&1 & \
+	  done; \
+	  wait; \
+	done
+	$(PYTHON) -m drover.figures $(foreach c,$(FIGURE_CORNERS),--run $(c)=build/signoff/figures.$(c)/spec/read4g/$(c)) --out doc/figures
+
+.PHONY: model-figure
+
+# The model bench at four corners side by side, then its figure against the transistors, outside CI
+model-figure: all
+	@mkdir -p build/figures
+	for corner in $(FIGURE_CORNERS); do \
+	  signoff sim $(CONFIG) model --corner $$corner --out build/signoff/model.$$corner \
+	    > build/figures/model.$$corner.txt 2>&1 & \
+	done; \
+	wait
+	$(PYTHON) -m drover.model_figure $(foreach c,$(FIGURE_CORNERS),--run $(c)=build/signoff/model.$(c)/spec/model/$(c)) \
+	  --out doc/figures/model_access.png
 
 .PHONY: crossings
 

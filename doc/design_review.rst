@@ -3,9 +3,9 @@ Design review
 
 The plan of drover-rom was reviewed before any circuit was designed, a second review of the plan came later,
 and the revised plan was reviewed again after the first release (RR-1 to RR-5). The cases met while building the
-second release follow as NC-1 to NC-5. Each fault below was shown with a concrete failing case. The table keeps
+second and last releases follow as NC-1 to NC-7. Each fault below was shown with a concrete failing case. The table keeps
 the case, its severity, the fix that was built (or the reason there is none), the test or run that covers it,
-and its status in the current release (0.2.0). Figures name the run that made them: the read figures come from
+and its status in the current release (1.0.0). Figures name the run that made them: the read figures come from
 `signoff sim signoff/drover_rom.toml read4g --corner CORNER` with plane 0 extracted, the block figures from the
 same command with the block bench named.
 
@@ -79,7 +79,8 @@ same command with the block bench named.
      - serious
      - read4g saves only the nodes its figures need and is timed at every corner; faults aim at short
        benches.
-     - read4g prints run_seconds at each corner.
+     - read4g prints run_seconds at each corner; the model bench reads eight addresses on the whole ROM (2 to 5
+       minutes a corner).
      - open: up to 1378 s at slow_cold in a CI run that shared the machine (25 minutes), 387 to 879 s in one that did not (17 minutes); the read benches now allow 25 minutes each
    * - DR-9
      - Access taken at the last zero crossing reports early on a row step, where the latch input sits near
@@ -112,8 +113,10 @@ same command with the block bench named.
      - Plane 0 is the drawn plane. Its bit changes most often in the ascending sweep (seven times), so it
        carries the worst access. Once drawn, read4g and read5g include its extracted netlist and the model
        comparison takes its access from that plane's bit.
-     - read4g, read5g and read6g through the models configuration's plane0 layout key; the model comparison in the next release.
-     - fixed: plane 0 is drawn and every read bench reads it extracted; the model comparison is not built yet
+     - read4g, read5g and read6g through the models configuration's plane0 layout key; the model bench's whole-ROM
+       reads, row model_agreement at every corner.
+     - fixed: plane 0 is drawn and every read bench reads it extracted; the model bench compares its access on the
+       transistors' worst transition, which is plane 0's 63 to 0 step at every corner
    * - RR-1
      - A fixed floor on the servo output cannot serve every corner, since the shift runs from 0.40 V to 0.95 V: a
        floor fit for slow_cold lets about 55 mA flow at fast_hot while starting, one safe at fast_hot holds the
@@ -162,7 +165,7 @@ same command with the block bench named.
        every latch, and an ideal DAC tail replaced by a resistor (doc/notes/fast-hot-operating-point.md).
      - read4g at fast_hot; servo bench with 30 samples at slow_hot; column bench at fast_hot.
      - fixed for the nominal corners and the servo samples; the column bench under mismatch still loses its
-       operating point in most samples (NC-5)
+       operating point in 8 of 30 samples (NC-5)
    * - NC-2
      - Start-up surge: while the supply ramps the servo winds down and every select node rises, so all 48 line
        sources conduct (37 to 89 mA).
@@ -193,4 +196,23 @@ same command with the block bench named.
        shift sink's Vbe, multiplied by the ratio of shift to emitter resistance, is what remains
        (doc/notes/pullup-headroom-mismatch.md).
      - servo bench with 30 samples at slow_hot (servo_select_offset_mv); studies/mismatch.toml (`make mismatch`).
-     - open, listed in signoff/pending
+     - open, listed in signoff/pending: pull-up Vbc up to 0.175 V in 9 of the 22 samples that converge
+   * - NC-6
+     - The model's first sense terms, one for each kind of step, missed the 63 to 0 step at slow_hot by 14.4 ps
+       against 15 ps, because a column's idle line sits higher when the old word line has a cell on it and the
+       old column's pull-up feeds the old data line until a cell of the new word line lifts its line.
+     - serious
+     - Two column-step line falls and a tail term for an old line left floating, each characterised on its own
+       reads of plane 0 (doc/notes/model-agreement.md).
+     - model bench, row model_agreement at every corner.
+     - met: 2.5, 2.5, 10.1 and 1.2 ps (tt, slow_cold, slow_hot, fast_hot)
+   * - NC-7
+     - The phase accumulator as a plain 8-bit adder loop with three lane adders missed setup by 1.36 ns at the
+       kit's slow corner at 1 ns, where a flip-flop leaves about 0.43 ns for logic.
+     - serious
+     - The accumulator is pipelined at one gate per stage: phase bits 7 to 2 accumulate bit by bit, two word
+       clocks apart, each loop a 2:1 mux between precomputed next values, and the lanes follow at the same pace
+       and are realigned at the output (16 word clocks of latency, 373 flip-flops). Port budgets count from the
+       registers' mean clock arrival.
+     - logic_flow, rows logic_setup_slow and logic_hold_slow.
+     - met: setup 0.080 ns and hold 0.124 ns slow, setup 0.593 ns and hold 0.081 ns fast, no routing violation

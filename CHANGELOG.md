@@ -1,5 +1,41 @@
 # Changelog
 
+## 1.0.0
+
+Last release: the real-number model of the ROM checked against the extracted transistors, the synthesizer's phase
+accumulator signed off through the kit's stock OpenROAD flow, DDFS spectra, and the datasheet (doc/datasheet.rst).
+The circuit is that of 0.2.0, so its transistor figures stand as that release's CI run gave them; `make figures`
+read the ROM at 4 GHz again at the four corners and gave the same figures. E marks a figure read with plane 0
+extracted, S a schematic-only one, M the model and L the logic.
+
+Met:
+- Model against the whole ROM with plane 0 extracted on the worst transition (63 to 0, plane 0): 2.5 ps (tt),
+  2.5 ps (slow_cold), 10.1 ps (slow_hot) and 1.2 ps (fast_hot) against 15 ps (model_agreement, M/E), from
+  `make model-figure` (the model bench at each corner). The model's access is the sum of its stage delays with a
+  row- and data-dependent bit-line term, and every parameter comes from block runs at the same corner.
+- The phase accumulator's Verilator bench around the model: no failure over 11 frequency control words
+  (logic_bench, L, `make logic`). Its Icarus reset test: no unknown output after reset (logic_reset, L).
+- The stock OpenROAD flow at 1 ns with the kit's slow and fast corners and a 5 % derate (`make flow`):
+  no routing violation, setup and hold slack 0.080 and 0.124 ns at the slow corner and 0.593 and 0.081 ns at the
+  fast one (logic_route, logic_setup_slow, logic_hold_slow, logic_setup_fast, logic_hold_fast, L). The accumulator
+  is pipelined at one gate per stage, with 16 word clocks of latency, because a plain adder loop missed setup at
+  the slow corner by 1.36 ns.
+- DDFS spectra from the model driven by the accumulator: about 35.8 dBc of SFDR for F = 1, 18, 37 and 127, equal
+  to the ideal 3-bit table sample for sample (doc/spectra.rst, `make spectra`).
+- Every 0.2.0 row still holds (read_4g, read_5g, access, sense_swing, vce_max, supply_current, latch_offset, the
+  servo rows and the block rows), with the figures of the README and the datasheet.
+- Two more planted faults caught: a line-source resistor drawn with its width and length swapped
+  (model_agreement, 28.3 ps at tt with the fault) and the address mirror taken from the sign bit (logic_bench).
+
+Pending (signoff/pending):
+- servo_startup_current: 16.85 to 18.18 mA against the project's 16 mA, out of reach after three recorded attempts.
+- The column rows under mismatch at slow_hot (`make mismatch`, outside CI): 22 of 30 samples now have an
+  operating point over two runs, after the column bench started its master stages from defined levels too. The
+  swing holds (at least 97.6 mV), and the pull-up Vbc reaches 0.175 V against 0.15 V in 9 of them, from the
+  select driver's offset. The rest of the samples still lose their operating point in the latches.
+- The crossings are a recorded study, not sign-off corners.
+- Stretch, printed only: access_spread is 20.8 ps at slow_cold and 35.6 ps at slow_hot against 20 ps.
+
 ## 0.2.0
 
 Second release: every sign-off corner read, the start-up surge fixed, and bit plane 0 drawn in Magic and read

@@ -32,13 +32,17 @@ so the select level tracks supply and temperature while the decoders stay refere
 
 ## Results
 
-Figures come from transistor-level simulation in ngspice with the kit's npn13G2 self-heating on. Bit plane 0 is
-drawn (layout/plane0.tcl) and every read bench reads it extracted (E); the other blocks, and planes 1 and 2 with
-wire loads raised to plane 0's extracted ones, are schematics (S). The figures of the first table come from the
-CI run of this release (`.ci/run`, which runs `signoff run signoff/drover_rom.toml` and `signoff run
-signoff/plane0.toml`); the read times are those of that run, with up to eight simulations side by side.
+Figures come from transistor-level simulation in ngspice with the kit's npn13G2 self-heating on, from the
+real-number model, and from the phase accumulator's logic benches. Bit plane 0 is drawn (layout/plane0.tcl) and
+every read bench reads it extracted (E); the other blocks, and planes 1 and 2 with wire loads raised to plane 0's
+extracted ones, are schematics (S). M marks a figure of the model (model/drover_rom.sv in Verilator) and L one of
+the logic benches or the OpenROAD flow. The circuit is that of release 0.2.0, and the E and S figures are those of
+its CI run (`.ci/run`, which runs `signoff run signoff/drover_rom.toml` and `signoff run signoff/plane0.toml`).
+The read figures were run again with `make figures` at the four corners and came out the same. The M figures come
+from `make model-figure` (the model bench at the four corners). doc/datasheet.rst gives every row with its
+curves.
 
-Specification rows (E: read with plane 0 extracted, S: schematic only; n/b: not built):
+Specification rows (E: read with plane 0 extracted, S: schematic only, M: model, L: logic):
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
@@ -51,17 +55,27 @@ Specification rows (E: read with plane 0 extracted, S: schematic only; n/b: not 
 | latch offset, 3 sigma of 30 samples (latch_offset) | within 12 mV at tt | -8.2 to 8.1 mV S | | | |
 | servo phase margin (servo_phase_margin) | at least 45 deg | 99.2 deg S | 83.6 deg S | 75.5 deg S | 110.6 deg S |
 | servo error after a supply ramp from 0 V (servo_startup) | at most 3 mV | 0.18 mV S | 0.74 mV S | 0.95 mV S | 0.22 mV S |
-| model against extracted access (model_agreement) | at most 15 ps | n/b | | | |
-| phase accumulator bench, reset and flow (logic rows) | | n/b | | | |
+| model against extracted access, worst transition (model_agreement) | at most 15 ps | 2.5 ps M/E | 2.5 ps M/E | 10.1 ps M/E | 1.2 ps M/E |
+| phase accumulator bench failures (logic_bench) | 0 | 0 L | | | |
+| outputs unknown after reset (logic_reset) | 0 | 0 L | | | |
+| routing violations (logic_route) | 0 | 0 L | | | |
+| setup and hold slack, kit's slow corner (logic_setup_slow, logic_hold_slow) | at least 0 ns | setup 0.080 ns, hold 0.124 ns L | | | |
+| setup and hold slack, kit's fast corner (logic_setup_fast, logic_hold_fast) | at least 0 ns | setup 0.593 ns, hold 0.081 ns L | | | |
 | read at 6 GHz, bit errors (read_6g, stretch) | 0 at tt | 0 E | | | |
 | access spread (access_spread, stretch) | at most 20 ps | 14.7 ps E | 20.8 ps E, missed | 35.6 ps E, missed | 13.2 ps E |
 
 Rows held with less than 10 % margin: vce_max at fast_hot (1.422 V, 5 %, on the bias cell's VBS helper
 xrom.xbias.xqh) and at slow_cold (1.390 V, 7 %, on a select driver's collector follower QD), and supply_current
 (45.7 mA, 9 %). The worst access at every corner is the first read of the sweep (63 to 0, every address bit
-switching) on plane 0, the drawn plane. The read at 4 GHz took 802 s at tt, 1378 s at slow_cold, 831 s at slow_hot
-and 963 s at fast_hot in that run, which took 25 minutes while other studies shared the machine; a second
-clean-clone CI run of the same circuit alone took 17 minutes (387, 879, 410 and 479 s) and gave the same figures.
+switching) on plane 0, the drawn plane. In the 0.2.0 CI run the read at 4 GHz took 387, 879, 410 and 479 s at tt,
+slow_cold, slow_hot and fast_hot.
+
+The model's access is the sum of its stage delays, with a bit-line term t_p = C_bit dV / (I_on - I_off) that
+counts the cells on the falling line of each plane. Its parameters come from block runs at the same corner (plane
+0 with its decoders, one cell, pull-up and line source, and the decoders into three planes' pin loads), and it is
+compared with the whole ROM with plane 0 extracted on eight reads that start with the 63 to 0 step. It holds
+model_agreement with 33 % margin at slow_hot (10.1 ps). doc/datasheet.rst lists its stages at every corner, and
+doc/notes/model-agreement.md how the slow_hot case was closed.
 
 Project rows, from the block benches (all S except plane_sense_swing, which is E):
 
@@ -86,18 +100,28 @@ Bit plane 0 passes DRC with no error, matches its schematic in LVS and is extrac
 ![Bit plane 0](doc/figures/plane0_layout.png)
 
 Studies outside CI, each with its command and results:
+- doc/spectra.rst: DDFS output spectra of the model driven by the phase accumulator (`make spectra`); the 3-bit
+  table gives about 35.8 dBc of SFDR, and the model's output equals the ideal table's.
 - doc/crossings.rst: every block bench at the eight crossings of the supply, temperature and process ranges
   (`make crossings`). Every block works there; three rows hold with less than 3 % margin.
 - doc/data_patterns.rst: plane 0 rewritten with the hardest data patterns and read at slow_hot (`make patterns`).
 - doc/notes/pullup-headroom-mismatch.md: the column bench under mismatch (`make mismatch`, studies/mismatch.toml)
-  and the select offset of the servo bench under mismatch. This is open.
+  and the select offset of the servo bench under mismatch. This is open: 22 of 30 samples have an operating point,
+  the swing holds in all of them, and the pull-up Vbc exceeds 0.15 V in 9 (at most 0.175 V).
 
-Items not met or not built yet are listed in signoff/pending, which `make check` prints after the sign-off runs.
+Items not met are listed in signoff/pending, which `make check` prints after the sign-off runs.
+
+Four faults are planted by the sign-off, each a patch applied to a copy of the project: a NOR3 load drawn at twice
+its length (caught by nor3_input_vbc), a missing via on plane 0's low line sources (caught by LVS), a line-source
+resistor drawn with its width and length swapped (caught by model_agreement, since the model follows the
+characterised plane 0 while planes 1 and 2 slow down), and the address mirror taken from the sign bit (caught by
+logic_bench).
 
 ## Getting started
 
 The flow needs these tools on PATH: `signoff` (the project's sign-off, required), ngspice 45, xschem, Magic,
-KLayout, GNU make and Python 3 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `SIGNOFF PASS` from
+KLayout, Verilator 5, Icarus Verilog, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, GNU make and
+Python 3 with venv, and the IHP SG13G2 PDK under `$PDK_ROOT`. Only a `SIGNOFF PASS` from
 `signoff run` is signed off. A run that ends `SIGNOFF OPEN` has every failing item on the pending list.
 
 To set up the Python environment, build every netlist and stimulus, and read the ROM at typical:
@@ -109,6 +133,10 @@ To run the tests and the whole sign-off on every configuration:
     make check
 
 `make blocks` runs the NOR3 and select-driver benches at typical and keeps their output in build/blocks.
+`make logic` runs the phase accumulator's Verilator bench and Icarus reset test, and `make flow` takes it through
+the kit's stock OpenROAD flow (the flow's own `make lvs` is left out, because it fails as installed). `make
+spectra`, `make figures` and `make model-figure` redraw the spectra, the read figures and the model figure of the
+datasheet.
 `make layout` draws bit plane 0 and redraws its figure, `make extract` extracts it, and `make crossings`,
 `make patterns` and `make mismatch` run the studies above.
 
@@ -148,12 +176,16 @@ The table is computed in drover/table.py, and the three plane netlists are writt
 | layout/ | the Magic script that draws bit plane 0, its KLayout device generator and the figure script |
 | spice/ | the hand-written levels above them: row_decoder, column_decoder, rom |
 | benches/ | ngspice benches |
-| drover/ | Python: the sine table, the plane and stimulus writers, and the read measurements |
+| model/ | the real-number SystemVerilog model of the ROM and its read replay |
+| logic/ | the phase accumulator, its testbenches, and the script and settings of its OpenROAD flow |
+| drover/ | Python: the sine table, the plane, stimulus and model-table writers, the read measurements, the model bench, the logic benches, the spectra and the figures |
 | signoff/ | the sign-off configurations (drover_rom and plane0), the locked limits and the pending list |
 | studies/ | configurations and scripts of the runs outside CI: crossings, data patterns, mismatch |
-| tests/ | measurement, table and pattern tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
-| doc/ | the design review, the crossing and data-pattern studies, doc/notes with one note per design failure met (cause and fix), and doc/figures |
+| tests/ | measurement, table, pattern, model, logic and figure tests, with their inputs in tests/cases/ and the planted faults in tests/faults/ |
+| doc/ | the datasheet, the design review, the crossing, data-pattern and spectra studies, doc/notes with one note per design failure met (cause and fix), and doc/figures |
 
-Generated files (cell netlists, plane netlists, the plane 0 GDS and its extraction, stimuli, saved-node lists) are
-written under build/ by make and never committed. doc/figures/plane0_layout.png is generated by `make layout`
-(layout/figure.py) and committed.
+Generated files (cell netlists, plane netlists, the plane 0 GDS and its extraction, stimuli, saved-node lists, the
+model's table) are written under build/ by make and never committed. The committed figures are generated:
+doc/figures/plane0_layout.png by `make layout` (layout/figure.py), read_waveforms_*.png and
+access_by_transition.png by `make figures` (drover/figures.py), model_access.png by `make model-figure`
+(drover/model_figure.py) and spectra.png by `make spectra` (drover/spectra.py).

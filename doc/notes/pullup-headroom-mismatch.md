@@ -43,6 +43,25 @@ in 3 of the 8. The other samples searched for an operating point for more than 1
 the self-heating of the latch's master or slave devices alone lets sample 11 converge, so the latches are where
 the operating point is lost. Both mismatch rows stay in signoff/pending until every sample has an operating point.
 
+## Runs of the last release
+
+Two runs of `make mismatch` on the circuit of the second release, at slow_hot with 30 fixed seeds:
+
+| Column bench start | samples with a figure | smallest swing | largest pull-up Vbc | samples above 0.15 V |
+|---|---|---|---|---|
+| slave outputs only | 13 of 30 | 97.6 mV | 0.175 V | 5 |
+| also the master outputs from the held word, and every latch's emitter nodes | 17 of 30 | 102.7 mV | 0.175 V | 7 |
+
+Together, 22 of the 30 samples have a figure, and each sample that converged in both runs gave the same figures.
+The swing holds in all 22 (at least 97.6 mV against 80 mV). The pull-up Vbc exceeds 0.15 V in 9 of them (0.151 to
+0.175 V, sample 11 the worst), so column_pullup_vbc_mismatch is missed wherever it can be measured.
+
+For sample 2, which had no operating point in the first run, an operating-point run converged in 17 s when every
+node started from the nominal slow_hot solution, and in 37 to 78 s when only the latch nodes did. In the converged
+solutions some slave stages sit at their balance point or in the other state than the one set, so the search
+for an operating point wanders between the three solutions of each holding stage. The fuller start in the column
+bench recovers some samples and loses others, so it is not yet the cure.
+
 ## Next step
 
 Find why the latches lose the operating point under mismatch (a defined start of the master stage as well as the
