@@ -11,7 +11,8 @@ import sys
 import numpy as np
 
 from drover.planes import netlist_loads
-from drover.read import access_of, address_edge, clock_edges, differential
+from drover.model_table import table_include
+from drover.read import access_of, address_edge, clock_edges, differential, settled_swing
 from drover.stimulus import read_sequence, stimulus_netlist, timing
 from drover.table import COLUMNS, PLANES, ROWS, bit, column_of, row_of
 from drover.waveform import MeasurementError, Waveforms, first_crossing, value_at
@@ -163,16 +164,12 @@ def decode_crossings(waves, plan, read):
     return times
 
 
-def latch_access(waves, plan, read, signal, stored, start):
-    """Last crossing of half the settled latch input, from start, as the read benches take it."""
-    edges = clock_edges(waves, plan, {"clock": ["clk", "clk_n"]})
-    time = waves.time
-    settled = float(np.median([abs(value_at(time, signal, edges[k + 1]))
-                               for k in range(plan["warmup"], len(plan["reads"]))]))
+def latch_access(time, signal, settled, stored, start, stop):
+    """Last crossing of half the settled latch input in [start, stop], as the read benches take it."""
     sign = 1 if stored else -1
-    found = access_of(time, signal, sign * settled / 2, start, edges[read + 1], sign)
+    found = access_of(time, signal, sign * settled / 2, start, stop, sign)
     if found is None:
-        raise MeasurementError(f"read {read}: no latch input crossing")
+        raise MeasurementError(f"no latch input crossing from {start * 1e9:.3f} ns")
     return found
 
 
@@ -191,6 +188,8 @@ def measure_plane(waves, plan):
     """Each read's plane delay and falling-line step, the pin loads, and the settled levels of the plane run."""
     reads, time = plan["reads"], waves.time
     latch_input = differential(waves, ("d", "d_n"))
+    edges = clock_edges(waves, plan, {"clock": ["clk", "clk_n"]})
+    settled = settled_swing(time, latch_input, edges, range(plan["warmup"], len(reads)))
     records = []
     loads = {"word": [], "select": []}
     for read in range(plan["warmup"], len(reads)):
@@ -200,7 +199,8 @@ def measure_plane(waves, plan):
         kind = step_kind(before, after)
         times = decode_crossings(waves, plan, read)
         drive = max(times[name] for name in ("word", "select") if name in times)
-        latch = latch_access(waves, plan, read, latch_input, bit(after, 0), times["pin"]) + times["pin"]
+        latch = times["pin"] + latch_access(time, latch_input, settled, bit(after, 0), times["pin"],
+                                            edges[read + 1])
 
         # falling line, and the pin charge of the rising word line and select
         start, stop = plan["address_times"][read] - plan["period"] / 4, plan["edges"][read + 1]
@@ -350,13 +350,15 @@ def measure_rom(waves, plan):
     for plane in range(PLANES):
         signal = differential(waves, (f"xrom.d{plane}", f"xrom.d{plane}_n"))
         output = differential(waves, (f"q{plane}", f"q{plane}_n"))
+        settled = settled_swing(time, signal, edges, range(plan["warmup"], len(reads)))
         for read in range(plan["warmup"], len(reads)):
             when = edges[read + 1] + 0.75 * plan["period"]
             errors += (value_at(time, output, when) > 0) != bool(bit(reads[read], plane))
             if bit(reads[read - 1], plane) == bit(reads[read], plane):
                 continue
             start = address_edge(waves, plan, probes, read)
-            access[(read, plane)] = latch_access(waves, plan, read, signal, bit(reads[read], plane), start)
+            access[(read, plane)] = latch_access(time, signal, settled, bit(reads[read], plane), start,
+                                                 edges[read + 1])
     return access, errors
 
 
@@ -432,8 +434,8 @@ def run_model(folder, parameters, plan):
         "".join(f"{time * 1e12:.3f} {address}\n" for time, address in zip(plan["address_times"], plan["reads"])))
     build = folder / "verilator"
     if not (build / "replay").exists():
-        subprocess.run([sys.executable, "-m", "drover.model_table", str(build / "drover_rom_table.svh")],
-                       check=True, cwd=ROOT, capture_output=True)
+        build.mkdir(parents=True, exist_ok=True)
+        (build / "drover_rom_table.svh").write_text(table_include())
         print("model: building the model in Verilator", flush=True)
         result = subprocess.run(["verilator", "--binary", "--timing", "-Wall", "-Wno-DECLFILENAME", "-Wno-ZERODLY",
                                  f"-I{build}", "--top-module", "replay", "-Mdir", str(build), "-o", "replay",
@@ -527,7 +529,7 @@ def main():
         # model on the same transitions and on the whole sweep
         modelled, _ = run_model(folder, parameters, compare)
         swept, sweep_errors = run_model(folder, parameters, sweep)
-    except (BenchError, MeasurementError, OSError, subprocess.CalledProcessError) as error:
+    except (BenchError, MeasurementError, OSError) as error:
         print(f"model: failed: {error}")
         return 1
 

@@ -83,6 +83,11 @@ def access_of(time, signal, threshold, start, stop, sign):
     return None if crossing is None else crossing - start
 
 
+def settled_swing(time, signal, edges, counted):
+    """Median size of a latch input at the sampling edges of the counted reads."""
+    return float(np.median([abs(value_at(time, signal, edges[read + 1])) for read in counted]))
+
+
 def measure(waves, plan, probes, vce_devices=None, table=None):
     reads = plan["reads"]
     first = plan["warmup"]
@@ -107,7 +112,7 @@ def measure(waves, plan, probes, vce_devices=None, table=None):
     by_transition = {}
     for plane in range(planes):
         signal = differential(waves, probes["latch_input"][plane])
-        settled = float(np.median([abs(value_at(time, signal, edges[read + 1])) for read in counted]))
+        settled = settled_swing(time, signal, edges, counted)
         for read in counted:
             start = address_edge(waves, plan, probes, read)
             if start is None:
