@@ -1,4 +1,6 @@
 column pair read, drover-rom plane 0
+* Run by drover.column_bench (the column bench of the sign-off), which adds the cells and the corner, and
+* starts the operating point from a run of this deck without self-heating (see that module).
 
 * power the bench and feed IREF
 vcc vcc 0 {vdd}
@@ -226,7 +228,7 @@ ra5 a5_source a5 100
 ra5_n a5_n_source a5_n 100
 
 * save only what the figures need
-.save v(clk) v(clk_n) v(a0) v(a0_n) v(a3) v(a3_n) v(vcc) v(rail) v(vpu) v(d0) v(d0_n) v(xrail.sink)
+.save v(clk) v(clk_n) v(a0) v(a0_n) v(a3) v(a3_n) v(vcc) v(rail) v(vpu) v(vsa) v(d0) v(d0_n) v(xrail.sink)
 .save v(dh) v(dl) v(xsense.high_emitter) v(xsense.low_emitter)
 .save v(xsense.high_sink) v(xsense.low_sink)
 .save v(h0) v(h1) v(h2) v(h3) v(h4) v(h5) v(h6) v(h7)
@@ -375,6 +377,17 @@ if vbc_max < -1e8
   let failed = 1
 end
 
+* find the largest forward Vbc of the sense amplifier's common-base pair (base VSA, collector the latch input)
+let sense_vbc_max = -1e9
+let sense_vbc_max = vecmax(v(vsa) - v(d0))
+let sense_vbc_low = vecmax(v(vsa) - v(d0_n))
+if sense_vbc_low > sense_vbc_max
+  let sense_vbc_max = sense_vbc_low
+end
+if sense_vbc_max < -1e8
+  let failed = 1
+end
+
 * print the figures of a complete run only
 if failed = 0
   let sense_mv = 1000*vecmin(sense_reads)
@@ -387,6 +400,7 @@ if failed = 0
   echo "column_col_step_ps = $&column_step"
   echo "column_vce_max_v = $&vce_max"
   echo "column_pullup_vbc_max_v = $&vbc_max"
+  echo "column_sense_vbc_max_v = $&sense_vbc_max"
 else
   echo "column: measurement failed, no figures"
 end

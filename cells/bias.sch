@@ -78,14 +78,14 @@ C {sg13g2_pr/cap_cmim.sym} 100 760 0 0 {name=CB model=cap_cmim w=26e-6 l=26e-6 m
 C {devices/lab_pin.sym} 100 730 0 1 {name=l35 sig_type=std_logic lab=VBSL}
 C {devices/lab_pin.sym} 100 790 0 1 {name=l36 sig_type=std_logic lab=GND}
 T {1 pF holds VBSL against clock kickback} 140 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 550 760 0 0 {name=RA w=1e-6 l=1.018e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 550 760 0 0 {name=RA w=2e-6 l=1.528e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 550 730 0 1 {name=l37 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 550 790 0 1 {name=l38 sig_type=std_logic lab=VSA}
-T {333 ohm, 0.1 V at 0.3 mA} 590 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1000 760 0 0 {name=RF w=2e-6 l=1.018e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
+T {233 ohm, VSA = VCC - 70 mV at 0.3 mA: the data lines sit 30 mV higher than at VCC - 0.1 V, so the pull-ups keep Vbc below 0.15 V with the select offset of mismatch (30 samples, slow_hot); the sense pair's forward Vbc grows by as much} 590 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1000 760 0 0 {name=RF w=2e-6 l=1.789e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 730 0 1 {name=l39 sig_type=std_logic lab=VSA}
 C {devices/lab_pin.sym} 1000 790 0 1 {name=l40 sig_type=std_logic lab=VREF}
-T {167 ohm puts VREF at half the NOR3 swing} 1040 700 0 0 0.2 0.2 {}
+T {267 ohm, with RA puts VREF at VCC - 0.15 V, half the NOR3 swing} 1040 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 1450 760 0 0 {name=RK w=1e-6 l=4.245e-6 model=rppd body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1450 730 0 1 {name=l41 sig_type=std_logic lab=VREF}
 C {devices/lab_pin.sym} 1450 790 0 1 {name=l42 sig_type=std_logic lab=VCAS}

@@ -23,12 +23,13 @@ Every figure below says where it comes from:
 - **M**: the real-number SystemVerilog model (model/drover_rom.sv) in Verilator.
 - **L**: the phase accumulator's logic benches and the stock OpenROAD flow.
 
-The circuit is the one of release 0.2.0. The E and S figures of the tables come from the CI run of that release
-(`.ci/run`, which runs `signoff run` on signoff/drover_rom.toml and signoff/plane0.toml). The read figures were
-run again for this datasheet with ``make figures`` (``signoff sim signoff/drover_rom.toml read4g --corner CORNER``
-at the four corners) and came out the same. The M figures come from ``make model-figure`` (``signoff sim
-signoff/drover_rom.toml model --corner CORNER`` at the four corners), and the L figures from the logic benches
-named below. Every run is repeated by the sign-off of each landing.
+The E, S and M figures of the tables come from the sign-off run of release 1.1.0 (``signoff run`` on
+signoff/drover_rom.toml and signoff/plane0.toml, the commands that ``.ci/run`` runs); the model's stage table
+comes from the model bench of that run. The curves were drawn on the circuit of 1.0.0, whose VSA sat 30 mV lower,
+with ``make figures`` (``signoff sim signoff/drover_rom.toml read4g --corner CORNER``) and ``make model-figure``
+(the model bench at the four corners), and were not drawn again: between the two releases the read's access and
+swing moved by at most 0.2 ps and 0.2 mV, and the model's access by at most 0.4 ps. The L figures come from the
+logic benches named below. Every run is repeated by the sign-off of each landing.
 
 Ports
 -----
@@ -146,15 +147,15 @@ Specification
      -
    * - Access, worst transition (access)
      - at most 160 ps
-     - 90.3 ps E
+     - 90.2 ps E
      - 101.7 ps E
-     - 132.1 ps E
-     - 80.1 ps E
+     - 132.3 ps E
+     - 80.0 ps E
    * - Sense-input swing, worst read (sense_swing)
      - at least 80 mV
      - 116.2 mV E
      - 127.7 mV E
-     - 118.1 mV E
+     - 117.9 mV E
      - 96.3 mV E
    * - Largest npn13G2 Vce, 643 devices (vce_max)
      - at most 1.5 V
@@ -188,9 +189,9 @@ Specification
      - 0.22 mV S
    * - Model against extracted access, worst transition (model_agreement)
      - at most 15 ps
+     - 2.6 ps M/E
      - 2.5 ps M/E
-     - 2.5 ps M/E
-     - 10.1 ps M/E
+     - 9.9 ps M/E
      - 1.2 ps M/E
    * - Phase accumulator bench failures (logic_bench)
      - 0
@@ -231,8 +232,8 @@ Specification
    * - Access spread over the sweep (access_spread, stretch)
      - at most 20 ps
      - 14.7 ps E
-     - 20.8 ps E, missed
-     - 35.6 ps E, missed
+     - 20.9 ps E, missed
+     - 35.7 ps E, missed
      - 13.2 ps E
 
 Rows held with less than 10 % margin: vce_max at fast_hot (5 %, on the bias cell's VBS helper) and at slow_cold
@@ -284,20 +285,28 @@ on the drawn plane alone):
      - 17.59 mA, missed
    * - Pull-up forward Vbc (pullup_headroom)
      - at most 0.15 V
-     - 0.107 V
+     - 0.077 V
+     - 0.071 V
      - 0.103 V
-     - 0.135 V
-     - 0.107 V
+     - 0.080 V
    * - Drawn plane 0 read by real drivers, sense swing (plane_sense_swing)
      - at least 80 mV
-     - 114.9 mV
-     - 127.8 mV
-     - 118.5 mV
-     - 95.3 mV
+     - 115.0 mV
+     - 127.9 mV
+     - 118.3 mV
+     - 95.4 mV
 
 servo_startup_current is out of reach after three recorded attempts. Its 16 mA bound was set when the bench held
 every column unselected, and with the real column decoder one column is always selected, so the settled current
 alone is 15.3 to 17.4 mA. The surge above it is held by servo_startup_surge.
+
+The same column bench under mismatch, 30 fixed seeds at slow_hot (studies/mismatch.toml, ``make mismatch``, run
+outside CI): the sense-input swing is at least 97.8 mV (column_sense_swing_mismatch, at least 80 mV) and the
+pull-up forward Vbc at most 0.145 V (column_pullup_vbc_mismatch, at most 0.15 V), over two runs of release 1.1.0
+that together give every sample a figure (S). To hold the pull-ups there, VSA sits at VCC - 0.07 V from 1.1.0,
+30 mV higher than before; the common-base pair of the sense amplifier takes the 30 mV as forward Vbc, which the
+column bench prints and no row bounds: 0.326, 0.363, 0.338 and 0.284 V at tt, slow_cold, slow_hot and fast_hot,
+and at most 0.403 V under mismatch.
 
 Real-number model
 -----------------
@@ -342,34 +351,34 @@ transistors' worst transition against the transistors'.
      - 49.1 ps
      - 35.3 ps
    * - Bit line, t_p (model_bit_line_ps)
-     - 19.6 ps
-     - 22.5 ps
+     - 19.7 ps
+     - 22.6 ps
      - 21.1 ps
-     - 16.9 ps
+     - 17.0 ps
    * - Pull-up, sense and latch input (model_sense_ps)
-     - 33.6 ps
+     - 33.5 ps
      - 38.2 ps
-     - 51.4 ps
-     - 28.9 ps
+     - 51.7 ps
+     - 28.8 ps
    * - Model access (model_access_ps)
-     - 92.6 ps
+     - 92.5 ps
      - 103.5 ps
-     - 121.6 ps
+     - 122.0 ps
      - 81.1 ps
    * - Whole ROM with plane 0 extracted (rom_access_ps)
      - 90.0 ps
      - 101.0 ps
-     - 131.7 ps
+     - 131.9 ps
      - 79.9 ps
    * - Difference (access_error_ps, at most 15 ps)
+     - 2.6 ps
      - 2.5 ps
-     - 2.5 ps
-     - 10.1 ps
+     - 9.9 ps
      - 1.2 ps
    * - Model's worst access over the 4 GHz sweep (model_sweep_access_ps)
      - 92.6 ps
-     - 103.5 ps
-     - 121.6 ps
+     - 103.6 ps
+     - 122.0 ps
      - 81.1 ps
 
 .. figure:: figures/model_access.png
@@ -451,7 +460,8 @@ Open items
 ----------
 
 The sign-off lists what is not met in signoff/pending, which ``make check`` prints. In this release:
-servo_startup_current (out of reach, above), the column rows under mismatch at slow_hot (run outside CI by
-``make mismatch``: 22 of 30 samples converge, the swing holds, and the pull-up Vbc reaches 0.175 V against 0.15 V
-in 9 of them), and the crossings of the specification's ranges, which are a
-recorded study (doc/crossings.rst) rather than sign-off corners.
+servo_startup_current (out of reach, above), the column rows under mismatch at slow_hot (met over two runs, but
+run outside CI by ``make mismatch``, because a single run still leaves up to 7 of 30 samples without an operating
+point within the bench's 20 minutes), and the crossings of the specification's ranges, which are a
+recorded study (doc/crossings.rst) rather than sign-off corners. The crossings and the data-pattern reads
+(doc/data_patterns.rst) were run on the circuit of 1.0.0, with VSA 30 mV lower, and not again for 1.1.0.

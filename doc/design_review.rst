@@ -3,9 +3,9 @@ Design review
 
 The plan of drover-rom was reviewed before any circuit was designed, a second review of the plan came later,
 and the revised plan was reviewed again after the first release (RR-1 to RR-5). The cases met while building the
-second and last releases follow as NC-1 to NC-7. Each fault below was shown with a concrete failing case. The table keeps
+second and last releases and of 1.1.0 follow as NC-1 to NC-8. Each fault below was shown with a concrete failing case. The table keeps
 the case, its severity, the fix that was built (or the reason there is none), the test or run that covers it,
-and its status in the current release (1.0.0). Figures name the run that made them: the read figures come from
+and its status in the current release (1.1.0). Figures name the run that made them: the read figures come from
 `signoff sim signoff/drover_rom.toml read4g --corner CORNER` with plane 0 extracted, the block figures from the
 same command with the block bench named.
 
@@ -153,7 +153,8 @@ same command with the block bench named.
    * - RR-5
      - The pull-up stack row used VSA = VCC - 0.25 V and left out the drop across the series input.
      - minor
-     - The row uses the built VSA = VCC - 0.10 V and the column bench's real series inputs.
+     - The row uses the built VSA (VCC - 0.10 V, VCC - 0.07 V from 1.1.0) and the column bench's real series
+       inputs.
      - column bench, pullup_headroom at every corner.
      - met: at most 0.135 V (slow_hot)
    * - NC-1
@@ -164,8 +165,7 @@ same command with the block bench named.
      - Emitter ballast on the rail followers, the select follower's collector fed from NP, a defined start for
        every latch, and an ideal DAC tail replaced by a resistor (doc/notes/fast-hot-operating-point.md).
      - read4g at fast_hot; servo bench with 30 samples at slow_hot; column bench at fast_hot.
-     - fixed for the nominal corners and the servo samples; the column bench under mismatch still loses its
-       operating point in 8 of 30 samples (NC-5)
+     - fixed for the nominal corners and the servo samples; the column bench under mismatch as NC-8
    * - NC-2
      - Start-up surge: while the supply ramps the servo winds down and every select node rises, so all 48 line
        sources conduct (37 to 89 mA).
@@ -192,11 +192,14 @@ same command with the block bench named.
      - Select offset under mismatch: each cs_driver's own offset reaches its line sources, 20.4 mV sigma with 1 um
        rhigh shift resistors, so the pull-up saturates in some samples and the swing shrinks in others.
      - serious
-     - Shift resistors in rppd (0.41 and 0.65 % mismatch) and a wider sink emitter resistor: 14.5 mV sigma. The
-       shift sink's Vbe, multiplied by the ratio of shift to emitter resistance, is what remains
-       (doc/notes/pullup-headroom-mismatch.md).
-     - servo bench with 30 samples at slow_hot (servo_select_offset_mv); studies/mismatch.toml (`make mismatch`).
-     - open, listed in signoff/pending: pull-up Vbc up to 0.175 V in 9 of the 22 samples that converge
+     - Shift resistors in rppd (0.41 and 0.65 % mismatch) and a wider sink emitter resistor: 14.5 mV sigma. Four
+       repeated shift sinks were tried and withdrawn (select_settling 27.4 mV at slow_cold). The fix is 30 mV
+       more pull-up headroom: VSA = VCC - 0.07 V, so the sense pair's forward Vbc rises by as much (printed as
+       column_sense_vbc_max_v, no row) (doc/notes/pullup-headroom-mismatch.md).
+     - servo bench with 30 samples at slow_hot (servo_select_offset_mv); column bench with 30 samples at slow_hot,
+       studies/mismatch.toml (`make mismatch`).
+     - met over two runs of 30 samples at slow_hot: pull-up Vbc at most 0.145 V, swing at least 97.8 mV; run
+       outside CI and listed in signoff/pending (NC-8)
    * - NC-6
      - The model's first sense terms, one for each kind of step, missed the 63 to 0 step at slow_hot by 14.4 ps
        against 15 ps, because a column's idle line sits higher when the old word line has a cell on it and the
@@ -216,3 +219,15 @@ same command with the block bench named.
        registers' mean clock arrival.
      - logic_flow, rows logic_setup_slow and logic_hold_slow.
      - met: setup 0.080 ns and hold 0.124 ns slow, setup 0.593 ns and hold 0.081 ns fast, no routing violation
+   * - NC-8
+     - The column bench under mismatch found no operating point in 8 to 17 of 30 samples at slow_hot. At any
+       corner but 27 C the first Newton iteration of an npn13G2 whose thermal node has no start value meets a
+       NaN in the self-heating limiter, so every operating point was left to gmin stepping alone; and a start
+       without self-heating leaves each device's thermal node unconnected.
+     - serious
+     - The column bench (drover/column_bench.py) first finds the operating point without self-heating (KLU, then
+       the default solver if KLU fails), then runs the unchanged deck with self-heating from a .nodeset of every
+       node and of every thermal node at the device's power times its thermal resistance
+       (doc/notes/column-operating-point.md).
+     - column bench at every corner; studies/mismatch.toml (`make mismatch`).
+     - improved, open: one run gives 23 to 27 of 30 samples, two runs all 30; listed in signoff/pending

@@ -1,8 +1,6 @@
 """Model bench: block runs, the real-number model, and the worst transitions on transistors."""
 
-import argparse
 import math
-import os
 import pathlib
 import re
 import subprocess
@@ -12,6 +10,7 @@ import numpy as np
 
 from drover.planes import netlist_loads
 from drover.model_table import table_include
+from drover.spice_run import SpiceError, bench_setup, run_deck
 from drover.read import access_of, address_edge, clock_edges, differential, settled_swing
 from drover.stimulus import read_sequence, stimulus_netlist, timing
 from drover.table import COLUMNS, PLANES, ROWS, bit, column_of, row_of
@@ -63,17 +62,11 @@ def floating(before, after, plane):
 
 def run_spice(folder, name, deck):
     """Run one deck in folder and return its log; any error fails the bench."""
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
     print(f"model: running {name}", flush=True)
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    (folder / f"{name}.log").write_text(log)
-    errors = [line for line in log.splitlines()
-              if re.search(r"^\s*(Error|ERROR|Fatal)\b|error:|simulation\(s\) aborted|Timestep too small", line)]
-    if result.returncode != 0 or errors:
-        raise BenchError(f"{name}: ngspice failed ({result.returncode}): {'; '.join(errors[:3])}")
-    return log
+    try:
+        return run_deck(folder, name, deck)
+    except SpiceError as error:
+        raise BenchError(str(error)) from error
 
 
 def deck_head(title, header, netlist):
@@ -471,19 +464,10 @@ def run_model(folder, parameters, plan):
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--dir", type=pathlib.Path, default=os.environ.get("SIGNOFF_DIR"))
-    args = parser.parse_args()
-    try:
-        header, netlist = os.environ["SIGNOFF_HEADER"], os.environ["SIGNOFF_NETLIST"]
-    except KeyError as missing:
-        print(f"model: {missing} is not set; run this bench through signoff")
+    setup = bench_setup("model", __doc__)
+    if setup is None:
         return 1
-    if args.dir is None:
-        print("model: no run folder (SIGNOFF_DIR or --dir)")
-        return 1
-    folder = args.dir.resolve()
-    folder.mkdir(parents=True, exist_ok=True)
+    header, netlist, folder = setup
     characterise = timing(FREQUENCY, CHARACTERISE, WARMUP)
     compare = timing(FREQUENCY, COMPARE, WARMUP)
     sweep = timing(FREQUENCY)

@@ -11,30 +11,42 @@ GLOBAL = {"0", "gnd"}
 PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim"}
 
 
+def logical_lines(text):
+    """SPICE text as whole lines: comments dropped, continuation lines joined."""
+    lines = []
+    for raw in text.splitlines():
+        line = raw.split(";")[0].strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuits_of(text):
+    """Subcircuit name -> (ports, instance lines as lower-case tokens), from SPICE text."""
+    subcircuits = {}
+    current = None
+    for line in logical_lines(text):
+        tokens = line.lower().split()
+        if tokens[0] == ".subckt":
+            current = tokens[1]
+            ports = [t for t in tokens[2:] if "=" not in t]
+            subcircuits[current] = (ports, [])
+        elif tokens[0].startswith(".ends"):
+            current = None
+        elif current and tokens[0].startswith("x"):
+            subcircuits[current][1].append(tokens)
+    return subcircuits
+
+
 def read_subcircuits(paths):
     """Subcircuit name -> (ports, instance lines), from SPICE files with .subckt blocks."""
     subcircuits = {}
     for path in paths:
-        lines = []
-        for raw in pathlib.Path(path).read_text().splitlines():
-            text = raw.split(";")[0].strip()
-            if not text or text.startswith("*"):
-                continue
-            if text.startswith("+") and lines:
-                lines[-1] += " " + text[1:]
-            else:
-                lines.append(text)
-        current = None
-        for line in lines:
-            tokens = line.lower().split()
-            if tokens[0] == ".subckt":
-                current = tokens[1]
-                ports = [t for t in tokens[2:] if "=" not in t]
-                subcircuits[current] = (ports, [])
-            elif tokens[0].startswith(".ends"):
-                current = None
-            elif current and tokens[0].startswith("x"):
-                subcircuits[current][1].append(tokens)
+        subcircuits.update(subcircuits_of(pathlib.Path(path).read_text()))
     return subcircuits
 
 

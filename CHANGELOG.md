@@ -1,5 +1,46 @@
 # Changelog
 
+## 1.1.0
+
+The column under mismatch: the pull-ups keep their headroom under the select offset of mismatch, and the column
+bench finds the operating point of samples that had none. Figures are from the sign-off run of this release
+(`signoff run signoff/drover_rom.toml`, SIGNOFF OPEN with only servo_startup_current open, faults 3 of 3 caught;
+`signoff run signoff/plane0.toml`, SIGNOFF PASS), the commands that `.ci/run` runs. E marks a figure read with
+plane 0 extracted, S a schematic-only one, M the model and L the logic.
+
+Changed in the circuit:
+- VSA from VCC - 0.10 V to VCC - 0.07 V (bias cell: RA 233 ohm and RF 267 ohm, so VREF stays at VCC - 0.15 V).
+  The data lines sit 30 mV higher, so the pull-ups gain 30 mV of headroom at every corner; the sense pair's
+  forward Vbc rises by as much (doc/notes/pullup-headroom-mismatch.md). Four repeated shift sinks in the select
+  driver were tried first and withdrawn: select_settling 27.4 mV at slow_cold against 10 mV.
+
+Changed in the benches:
+- The column bench is a command bench (drover/column_bench.py) that runs benches/column.sp unchanged from a start
+  run without self-heating: a .nodeset of every node and of every thermal node at the device's power times its
+  thermal resistance. Without it, the first Newton iteration meets a NaN in the self-heating limiter at any
+  corner but 27 C, and 8 to 17 of 30 mismatch samples found no operating point
+  (doc/notes/column-operating-point.md). The nominal slow_hot run takes 61 s instead of 117 s and gives the same
+  figures. It also prints the sense pair's forward Vbc (column_sense_vbc_max_v), which no row bounds.
+
+Met:
+- Every row of 1.0.0 still holds. Moved by the VSA change: access 90.2, 101.7, 132.3 and 80.0 ps (tt, slow_cold,
+  slow_hot, fast_hot; access, E); sense_swing at least 96.3 mV (fast_hot, E); supply_current 45.7 mA (E);
+  model_agreement 2.6, 2.5, 9.9 and 1.2 ps (M/E); pullup_headroom 0.077, 0.071, 0.103 and 0.080 V (S, was 0.107,
+  0.103, 0.135 and 0.107 V); plane_sense_swing 115.0, 127.9, 118.3 and 95.4 mV (E).
+- The column rows under mismatch, 30 fixed seeds at slow_hot (studies/mismatch.toml, outside CI): over two runs
+  every sample has a figure; the swing is at least 97.8 mV against 80 mV (sample 9) and the pull-up Vbc at most
+  0.145 V against 0.15 V (sample 11; 0.175 V with the old VSA, above 0.15 V in 8 samples).
+- The sense pair's forward Vbc: 0.326, 0.363, 0.338 and 0.284 V nominal, at most 0.403 V under mismatch (printed).
+
+Pending (signoff/pending):
+- servo_startup_current: 16.85 to 18.18 mA against the project's 16 mA, out of reach after three recorded attempts.
+- The column rows under mismatch stay outside CI: one run of the committed bench gave 23 of 30 samples within the
+  bench's 20 minutes (27 in all, on a machine loaded twice over), and samples 1, 3 and 7 have figures only from
+  an earlier run whose start shunted every node by 1 Tohm.
+- The crossings are a recorded study, not sign-off corners. The crossings and the data patterns were run on the
+  circuit of 1.0.0 and not again.
+- Stretch, printed only: access_spread is 20.9 ps at slow_cold and 35.7 ps at slow_hot against 20 ps.
+
 ## 1.0.0
 
 Last release: the real-number model of the ROM checked against the extracted transistors, the synthesizer's phase

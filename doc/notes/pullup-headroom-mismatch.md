@@ -1,70 +1,65 @@
-# Pull-up headroom and sense swing under mismatch (open)
+# Pull-up headroom and sense swing under mismatch (met in 1.1.0, run outside CI)
 
 The column bench reads plane 1's column pair through the real bias cell, decoders, drivers, array rail, sense
-amplifiers and latches, so every block carries its own mismatch. The mismatch rows (sense-input swing at least
+amplifiers and latches, so every block carries its own mismatch. Its mismatch rows (sense-input swing at least
 80 mV, pull-up forward Vbc at most 0.15 V, 30 fixed-seed samples at slow_hot) are in studies/mismatch.toml and run
-by `make mismatch`, outside CI, because most samples still find no operating point (below).
+by `make mismatch`, outside CI, because a few samples take more than ten minutes to find their operating point.
 
-## First run: select offsets of 20 mV
+## Cause: the select offset
 
-With 1 um rhigh shift resistors in the cs_driver, 18 of 30 samples reached an operating point. The pull-up Vbc
-exceeded 0.15 V in 6 of them (up to 0.199 V) and the swing fell to 81.6 mV. The cause was the select level. The
-servo holds only the replica select node at VBL, so each driver's own offset reaches its line sources, and the
-line current sets both the swing and the drop of the conducting data line below VPU. A select node 66 mV above
-VBL gave 0.199 V of pull-up Vbc; one 25 mV below gave 81.6 mV of swing.
+The servo holds only the replica select node at VBL, so each select driver's own offset reaches its line sources.
+The line source has only 0.12 V across its emitter resistor (the stack at slow_cold allows no more), so 10 mV
+of select offset moves the line current by about 7 %, and the line current sets both the swing and the drop of
+the conducting data line below VPU. In sample 11 of the last release the selected column's select node sat
+37 mV above VBL, its line sources drew 36 % more current, and the pull-up Vbc reached 0.175 V.
 
-The servo bench prints servo_select_offset_mv, the selected column's select node against VBL, so the offset
-can be seen in a short run: `signoff sim signoff/drover_rom.toml servo --corner slow_hot --samples 30`.
+The servo bench prints servo_select_offset_mv, the selected column's select node against VBL:
+`signoff sim signoff/drover_rom.toml servo --corner slow_hot --samples 30`.
 
 | cs_driver | samples with a figure | mean (mV) | sigma (mV) | range (mV) |
 |---|---|---|---|---|
 | rhigh shift resistors 1 um wide, QD a diode from VCC (run with the KLU solver) | 24 of 30 | -10.5 | 20.4 | -44.2 to +30.9 |
 | rppd shift resistors, 2 um RSH, QD a follower from NP | 30 of 30 | -10.6 | 14.5 | -51.9 to +12.0 |
 
-The kit draws resistor mismatch as gauss(1, 1), so each resistor also moves by one sigma on average; this is
-one cause of the mean offset. In the same runs the servo's own input offset (servo_offset_mv) was -1.1 mV mean
-and 2.1 mV sigma.
-
-## What is left
-
 With mismatch switched on in the cs_driver alone (one seed), its transistors gave -14.0 mV of the -16.3 mV and
 its resistors -2.1 mV. The largest term is the Vbe of the shift sink QSH, 2.6 mV sigma per device in this kit
-whatever its size, multiplied by the ratio of the shift resistors to the sink's emitter resistor (about 3.6). A
-larger emitter resistor has no room at fast_hot, where the unselected drivers' sinks keep only about 0.45 V of
-Vce. Four sinks in parallel would average their Vbe to 1.3 mV, but with their collector capacitance the select
-node settled to 8 mV at tt (two sinks: 4 mV) against the 10 mV of row select_settling, so they were not kept.
-Wider rhigh shift resistors (4 um) cost 9 mV of settling for the same reason.
+whatever its size, multiplied by the ratio of the shift resistors to the sink's degeneration (about 3.6 at
+slow_hot); the replica's own sink adds the same term to every column.
 
-## Column run after the driver change
+## Attempts
 
-Before the latch fix was complete (latch-defined start in place, ideal DAC tail still in), 8 of 30 samples
-reached an operating point within the run: swing 112.1 to 128.4 mV, pull-up Vbc 0.129 to 0.168 V, above 0.15 V
-in 3 of the 8. The other samples searched for an operating point for more than 15 minutes each; switching off
-the self-heating of the latch's master or slave devices alone lets sample 11 converge, so the latches are where
-the operating point is lost. Both mismatch rows stay in signoff/pending until every sample has an operating point.
+1. Second release: shift resistors in rppd instead of 1 um rhigh, QD a follower from NP. Sigma of the select
+   offset from 20.4 to 14.5 mV (table above). Pull-up Vbc still up to 0.199 V in the first column run.
+2. This release: four repeated shift sinks (QSHa to QSHd, each with an 8 k emitter resistor) to halve the
+   sink's Vbe term. The collector capacitance of four sinks on node X slowed the select edge: select_settling
+   11.1 mV at fast_hot and 27.4 mV at slow_cold against 10 mV (1.65 and 0.87 mV with one sink), and the column
+   step of the column bench 134.8 ps against 105.8 ps at slow_hot. Withdrawn. A larger degeneration has no room
+   at fast_hot (the unselected sinks keep about 0.45 V of Vce), and a replica made of several full drivers
+   would cost about 4 mA of the 4.2 mA left below 50 mA.
+3. This release, the fix: VSA raised from VCC - 0.10 V to VCC - 0.07 V (bias cell, RA 233 ohm and RF 267 ohm,
+   so VREF stays at VCC - 0.15 V). The data lines sit 30 mV higher, so the pull-ups gain 30 mV of headroom at
+   every corner; the sense pair's forward Vbc grows by the same 30 mV.
 
-## Runs of the last release
+## Runs
 
-Two runs of `make mismatch` on the circuit of the second release, at slow_hot with 30 fixed seeds:
+Column bench at slow_hot, nominal (`signoff sim signoff/drover_rom.toml column --corner slow_hot`):
 
-| Column bench start | samples with a figure | smallest swing | largest pull-up Vbc | samples above 0.15 V |
+| VSA | pull-up Vbc | sense pair Vbc | swing | row step | column step |
+|---|---|---|---|---|---|
+| VCC - 0.10 V | 0.135 V | 0.307 V | 120.9 mV | 91.1 ps | 105.8 ps |
+| VCC - 0.07 V | 0.103 V | 0.338 V | 120.6 mV | 91.2 ps | 106.0 ps |
+
+Under mismatch, 30 fixed seeds at slow_hot, over the two runs of doc/notes/column-operating-point.md (every
+sample has a figure in at least one of them):
+
+| VSA | pull-up Vbc, largest | samples above 0.15 V | swing, smallest | sense pair Vbc, largest |
 |---|---|---|---|---|
-| slave outputs only | 13 of 30 | 97.6 mV | 0.175 V | 5 |
-| also the master outputs from the held word, and every latch's emitter nodes | 17 of 30 | 102.7 mV | 0.175 V | 7 |
+| VCC - 0.10 V (release 1.0.0, this bench) | 0.175 V (sample 11) | 8 | 97.6 mV (sample 9) | 0.373 V |
+| VCC - 0.07 V (release 1.1.0) | 0.145 V (sample 11) | 0 | 97.8 mV (sample 9) | 0.403 V (sample 11) |
 
-Together, 22 of the 30 samples have a figure, and each sample that converged in both runs gave the same figures.
-The swing holds in all 22 (at least 97.6 mV against 80 mV). The pull-up Vbc exceeds 0.15 V in 9 of them (0.151 to
-0.175 V, sample 11 the worst), so column_pullup_vbc_mismatch is missed wherever it can be measured.
+Under mismatch with VSA at VCC - 0.07 V the column step ran 97.8 to 134.8 ps and the row step 88.5 to 99.9 ps at
+slow_hot (105.8 and 91.1 ps nominal).
 
-For sample 2, which had no operating point in the first run, an operating-point run converged in 17 s when every
-node started from the nominal slow_hot solution, and in 37 to 78 s when only the latch nodes did. In the converged
-solutions some slave stages sit at their balance point or in the other state than the one set, so the search
-for an operating point wanders between the three solutions of each holding stage. The fuller start in the column
-bench recovers some samples and loses others, so it is not yet the cure.
-
-## Next step
-
-Find why the latches lose the operating point under mismatch (a defined start of the master stage as well as the
-slave), then run `make mismatch` and bring the rows into the sign-off. For the Vbc row, the select offset must come
-down to a few millivolts: one way is a servo per column, or a shift sink whose Vbe does not reach the level, such
-as a sink referenced to the replica through a matched pair of larger, repeated devices.
+The sense pair's forward Vbc is printed by the column bench (column_sense_vbc_max_v) and bounded by no row: at
+0.34 to 0.40 V the base-collector junction of an npn13G2 carries no current that matters, and the column steps
+did not move. The pull-up row keeps its 0.15 V.
