@@ -34,7 +34,7 @@ same command with the block bench named.
      - serious
      - Pull-ups at the cell's size, 0.6 mA line current, the column step budgeted at 25 ps.
      - read4g access_ps at every corner, and the worst transition printed by the read measurement.
-     - met at every corner with plane 0 extracted (worst 132.1 ps at slow_hot, the 63 to 0 step on plane 0, in the CI run)
+     - met at every corner with plane 0 extracted (worst 132.3 ps at slow_hot, the 63 to 0 step on plane 0, in the sign-off run of 1.1.0)
    * - DR-3
      - A shift current mirrored from IREF cannot follow VCC, so at slow_cold no line source conducts and at
        fast_hot every column conducts.
@@ -156,7 +156,7 @@ same command with the block bench named.
      - The row uses the built VSA (VCC - 0.10 V, VCC - 0.07 V from 1.1.0) and the column bench's real series
        inputs.
      - column bench, pullup_headroom at every corner.
-     - met: at most 0.135 V (slow_hot)
+     - met: at most 0.103 V (slow_hot), 0.135 V before VSA was raised in 1.1.0
    * - NC-1
      - The whole ROM had no operating point at fast_hot, so the rows that fast_hot binds had no figure. Three
        causes: rail followers diode-connected across the supply, a select follower held in saturation by a diode
@@ -208,7 +208,7 @@ same command with the block bench named.
      - Two column-step line falls and a tail term for an old line left floating, each characterised on its own
        reads of plane 0 (doc/notes/model-agreement.md).
      - model bench, row model_agreement at every corner.
-     - met: 2.5, 2.5, 10.1 and 1.2 ps (tt, slow_cold, slow_hot, fast_hot)
+     - met: 2.6, 2.5, 9.9 and 1.2 ps (tt, slow_cold, slow_hot, fast_hot)
    * - NC-7
      - The phase accumulator as a plain 8-bit adder loop with three lane adders missed setup by 1.36 ns at the
        kit's slow corner at 1 ns, where a flip-flop leaves about 0.43 ns for logic.
