@@ -461,7 +461,7 @@ Open items
 
 The sign-off lists what is not met in signoff/pending, which ``make check`` prints. In this release:
 servo_startup_current (out of reach, above), the column rows under mismatch at slow_hot (met over two runs, but
-run outside CI by ``make mismatch``, because a single run still leaves up to 7 of 30 samples without an operating
+run outside CI by ``make mismatch``, because a single run, alone on the machine, still leaves 5 of 30 samples without an operating
 point within the bench's 20 minutes), and the crossings of the specification's ranges, which are a
 recorded study (doc/crossings.rst) rather than sign-off corners. The crossings and the data-pattern reads
 (doc/data_patterns.rst) were run on the circuit of 1.0.0, with VSA 30 mV lower, and not again for 1.1.0.

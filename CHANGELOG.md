@@ -34,8 +34,8 @@ Met:
 
 Pending (signoff/pending):
 - servo_startup_current: 16.85 to 18.18 mA against the project's 16 mA, out of reach after three recorded attempts.
-- The column rows under mismatch stay outside CI: one run of the committed bench gave 23 of 30 samples within the
-  bench's 20 minutes (27 in all, on a machine loaded twice over), and samples 1, 3 and 7 have figures only from
+- The column rows under mismatch stay outside CI: `make mismatch` alone on the machine gave 25 of 30 samples
+  within the bench's 20 minutes (29 in all); sample 1, whose start fails with both solvers, has figures only from
   an earlier run whose start shunted every node by 1 Tohm.
 - The crossings are a recorded study, not sign-off corners. The crossings and the data patterns were run on the
   circuit of 1.0.0 and not again.

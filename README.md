@@ -100,7 +100,7 @@ under the select offset of mismatch (doc/notes/pullup-headroom-mismatch.md). The
 as much; the column bench prints it (column_sense_vbc_max_v) and no row bounds it: 0.326, 0.363, 0.338 and 0.284 V
 at tt, slow_cold, slow_hot and fast_hot, and at most 0.403 V under mismatch. The column mismatch rows run outside
 CI (`make mismatch`): over two runs every one of the 30 samples has a figure and both rows hold, but a single run
-still leaves up to 7 samples without an operating point within the bench's 20 minutes
+still leaves samples without an operating point within the bench's 20 minutes (25 of 30 in time, 29 in all)
 (doc/notes/column-operating-point.md), so they are listed in signoff/pending.
 
 Bit plane 0 passes DRC with no error, matches its schematic in LVS and is extracted in the same CI run

@@ -58,9 +58,10 @@ itl1 400) only moved which samples failed.
 |---|---|---|
 | default solver, every node shunted by 1 Tohm | 20 (1, 3 to 8, 10 to 19, 22 to 24) | stopped by hand while samples 2 and 9 still searched |
 | KLU, then the default solver (the committed bench) | 23 within the bench's 20 minutes, 27 in all | the machine ran a whole sign-off at the same time (load 16 on 8 cores); sample 1 failed with both solvers, 3 and 7 ran out of time |
+| the committed bench again, `make mismatch` alone on the machine | 25 within the bench's 20 minutes, 29 in all | sample 1 again failed with both solvers |
 
-Where both runs gave a sample, its figures agree to 20 uV and 4 fs. Together they give all 30 samples, and
-both rows hold in all of them (doc/notes/pullup-headroom-mismatch.md). A single run still leaves samples without
+Where two runs gave a sample, its figures agree to 20 uV and 4 fs. Together they give all 30 samples (sample 1
+only from the first), and both rows hold in all of them (doc/notes/pullup-headroom-mismatch.md). A single run still leaves samples without
 an operating point in time, so the rows stay outside CI and listed in signoff/pending. What is left: a start that
 finds every sample's operating point in one run, for example the supply-ramp transient of the start run
 (`optran`), which took more than four minutes per sample when tried.
