@@ -1,10 +1,11 @@
-"""Flatten the ROM netlist to list every npn13G2 and the nodes a read bench saves."""
+"""Flatten the ROM netlist to list every npn13G2 and the nodes and currents a read bench saves."""
 
 import argparse
 import json
 import pathlib
 
-from drover.read import default_probes
+from drover.read import collector_current, default_probes, is_current_source, line_sources
+from drover.waveform import MeasurementError
 
 DEVICE = "npn13g2"
 GLOBAL = {"0", "gnd"}
@@ -56,14 +57,14 @@ def _split_instance(tokens):
 
 
 def flatten(subcircuits, instance_line):
-    """Every npn13G2 below the top instance as (path, collector node, emitter node)."""
+    """Every npn13G2 below the top instance as (path, collector node, base node, emitter node)."""
     devices = []
 
     def walk(name, nodes, cell, prefix):
         path = f"{prefix}{name}"
         nodes = ["0" if node in GLOBAL else node for node in nodes]
         if cell == DEVICE:
-            devices.append((path, nodes[0], nodes[2]))
+            devices.append((path, nodes[0], nodes[1], nodes[2]))
             return
         if cell in PASSIVES:
             return
@@ -92,22 +93,37 @@ def main():
     args = parser.parse_args()
 
     devices = flatten(read_subcircuits(args.netlists), args.top)
+    probes = default_probes()
+    try:
+        sources = line_sources(devices, probes)
+    except MeasurementError as error:
+        parser.exit(1, f"drover.netlist: {error}\n")
     args.out.mkdir(parents=True, exist_ok=True)
     (args.out / "npn_nodes.json").write_text(json.dumps(devices, indent=0) + "\n")
 
-    probes = default_probes()
     nodes = set()
     for group in ("address", "latch_input", "sense_input", "output"):
         for pair in probes[group]:
             nodes.update(pair)
     nodes.update(probes["clock"])
-    for _, collector, emitter in devices:
+    # the select level against VBL, its settling after the column gate's edge, and delta between the lines
+    nodes.update(probes["select"] + probes["column_gate"] + [probes["vbl"]])
+    for columns in probes["lines"]:
+        for pair in columns:
+            nodes.update(pair)
+    # Vce of every device; forward Vbc of every device but the current sources
+    for _, collector, base, emitter in devices:
         nodes.update(node for node in (collector, emitter) if node != "0")
-    saves = [f".save v({node})" for node in sorted(nodes)] + [f".save {probes['supply']}"]
-    header = "* nodes saved by the read benches, written by drover.netlist; do not edit"
+        if base != "0" and not is_current_source(base):
+            nodes.add(base)
+    currents = sorted(collector_current(device) for device in sources.values())
+    saves = ([f".save v({node})" for node in sorted(nodes)] + [f".save {probes['supply']}"]
+             + [f".save {current}" for current in currents])
+    header = "* nodes and line-source currents saved by the read benches, written by drover.netlist; do not edit"
     (args.out / "read_saves.spice").write_text("\n".join([header] + saves) + "\n")
-    print(f"{len(devices)} npn13G2, {len(nodes)} saved nodes")
-
+    counted = sum(is_current_source(base) for _, _, base, _ in devices)
+    print(f"{len(devices)} npn13G2 ({counted} current sources), {len(nodes)} saved nodes, "
+          f"{len(currents)} line-source currents")
 
 if __name__ == "__main__":
     main()

@@ -41,10 +41,18 @@ def value_at(time, signal, when):
     return float(np.interp(when, time, signal))
 
 
-def crossings(time, signal, level, start=-np.inf, stop=np.inf):
-    """Times where signal crosses level inside [start, stop], linearly interpolated."""
+def crossings(time, signal, level, start=-np.inf, stop=np.inf, direction=0):
+    """Times where signal crosses level inside [start, stop], linearly interpolated.
+
+    direction 1 keeps the rising crossings only, -1 the falling ones, 0 both.
+    """
     above = signal - level
-    index = np.nonzero((above[:-1] < 0) != (above[1:] < 0))[0]
+    if direction > 0:
+        index = np.nonzero((above[:-1] < 0) & (above[1:] >= 0))[0]
+    elif direction < 0:
+        index = np.nonzero((above[:-1] >= 0) & (above[1:] < 0))[0]
+    else:
+        index = np.nonzero((above[:-1] < 0) != (above[1:] < 0))[0]
     t0, t1 = time[index], time[index + 1]
     y0, y1 = above[index], above[index + 1]
     with np.errstate(divide="ignore", invalid="ignore"):
@@ -52,8 +60,8 @@ def crossings(time, signal, level, start=-np.inf, stop=np.inf):
     return at[(at >= start) & (at <= stop)]
 
 
-def first_crossing(time, signal, level, start=-np.inf, stop=np.inf):
-    found = crossings(time, signal, level, start, stop)
+def first_crossing(time, signal, level, start=-np.inf, stop=np.inf, direction=0):
+    found = crossings(time, signal, level, start, stop, direction)
     return float(found[0]) if len(found) else None
 
 
@@ -75,3 +83,19 @@ def worst(items):
     if not items:
         raise MeasurementError("nothing to pick a worst case from")
     return min(items, key=lambda item: (-item[0], item[1]))
+
+
+def smallest(items):
+    """Smallest (value, key) pair; ties go to the smallest key."""
+    value, key = worst((-value, key) for value, key in items)
+    return -value, key
+
+
+def largest_magnitude(items):
+    """(value, key) pair of largest magnitude, sign kept; ties go to the smallest key."""
+    items = list(items)
+    signed = {key: value for value, key in items}
+    if len(signed) != len(items):
+        raise MeasurementError("two candidates share a key")
+    _, key = worst((abs(value), key) for key, value in signed.items())
+    return signed[key], key
