@@ -13,7 +13,9 @@ class Waveforms:
 
     def __init__(self, path, stop=None):
         try:
-            raw = RawRead(str(path), verbose=False, dialect="ngspice")
+            # Every trace in one pass: read one at a time, each keeps a view of the whole data section, and the
+            # read bench's 500 traces then hold over 13 GB.
+            raw = RawRead(str(path), traces_to_read="*", verbose=False, dialect="ngspice")
             self.names = {name.lower(): name for name in raw.get_trace_names()}
             self.time = np.abs(np.asarray(raw.get_trace("time").get_wave(), dtype=float))
         except Exception as error:
