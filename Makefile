@@ -60,7 +60,7 @@ build/stim/read4g.json: drover/stimulus.py drover/table.py | venv
 saves: build/spice/read_saves.spice
 
 # The benches read plane 0 extracted, so its devices and nets come from the extraction.
-build/spice/read_saves.spice: drover/netlist.py $(CELL_NETLISTS) $(PLANE_NETLISTS) $(EXTRACTED) $(SPICE_LEVELS) | venv
+build/spice/read_saves.spice: drover/netlist.py drover/read.py $(CELL_NETLISTS) $(PLANE_NETLISTS) $(EXTRACTED) $(SPICE_LEVELS) | venv
 	$(PYTHON) -m drover.netlist --top "$(ROM_INSTANCE)" --out build/spice \
 	  $(CELL_NETLISTS) $(EXTRACTED) $(filter-out build/spice/plane0.spice,$(PLANE_NETLISTS)) $(SPICE_LEVELS)
 
