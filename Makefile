@@ -57,12 +57,18 @@ stimulus: build/stim/read4g.json
 build/stim/read4g.json: drover/stimulus.py drover/table.py | venv
 	$(PYTHON) -m drover.stimulus build/stim
 
-saves: build/spice/read_saves.spice
+saves: build/spice/read_saves.spice build/spice/servo_saves.spice
 
 # The benches read plane 0 extracted, so its devices and nets come from the extraction.
 build/spice/read_saves.spice: drover/netlist.py drover/read.py $(CELL_NETLISTS) $(PLANE_NETLISTS) $(EXTRACTED) $(SPICE_LEVELS) | venv
 	$(PYTHON) -m drover.netlist --top "$(ROM_INSTANCE)" --out build/spice \
 	  $(CELL_NETLISTS) $(EXTRACTED) $(filter-out build/spice/plane0.spice,$(PLANE_NETLISTS)) $(SPICE_LEVELS)
+
+# The servo bench saves the collector and emitter of every npn13G2 it holds, for its Vce figure.
+SERVO_NETLISTS := $(CELL_NETLISTS) spice/column_decoder.spice benches/column_load.spice
+
+build/spice/servo_saves.spice: drover/startup.py drover/netlist.py benches/servo.sp $(SERVO_NETLISTS) | venv
+	$(PYTHON) -m drover.startup --saves $@ benches/servo.sp $(SERVO_NETLISTS)
 
 test: all
 	$(PYTHON) -m pytest -q tests

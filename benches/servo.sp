@@ -4,7 +4,8 @@ select servo start-up and step
 
 * Ramp the supply, then step it by 50 mV
 Vcc VCC 0 DC {vdd} PWL(0 0 1u {vdd} {tstep} {vdd} {tstep+20p} {vdd+0.05})
-Iref VCC iref {iref}
+* IREF rises with the supply, as from a reference on the same rail
+Iref VCC iref DC {iref} PWL(0 0 1u {iref})
 Rref VCC iref 1meg
 
 Xbias iref VBS VBSL VREF VPU VSA VSH NREP SREP VCC 0 bias
@@ -32,55 +33,23 @@ Xbuffer2 a2 a2_n b2 b2_n VBS vaddress 0 addr_buffer
 .include $ROOT/spice/column_decoder.spice
 Xcolumns b0 b0_n b1 b1_n b2 b2_n sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 VSH VREF VBS VCC 0 column_decoder
 
-* Six line sources per column, collectors on VCC so that a surge shows in the supply current
-Xline0_1 sel0 VCC 0 line_source
-Xline0_2 sel0 VCC 0 line_source
-Xline0_3 sel0 VCC 0 line_source
-Xline0_4 sel0 VCC 0 line_source
-Xline0_5 sel0 VCC 0 line_source
-Xline0_6 sel0 VCC 0 line_source
-Xline1_1 sel1 VCC 0 line_source
-Xline1_2 sel1 VCC 0 line_source
-Xline1_3 sel1 VCC 0 line_source
-Xline1_4 sel1 VCC 0 line_source
-Xline1_5 sel1 VCC 0 line_source
-Xline1_6 sel1 VCC 0 line_source
-Xline2_1 sel2 VCC 0 line_source
-Xline2_2 sel2 VCC 0 line_source
-Xline2_3 sel2 VCC 0 line_source
-Xline2_4 sel2 VCC 0 line_source
-Xline2_5 sel2 VCC 0 line_source
-Xline2_6 sel2 VCC 0 line_source
-Xline3_1 sel3 VCC 0 line_source
-Xline3_2 sel3 VCC 0 line_source
-Xline3_3 sel3 VCC 0 line_source
-Xline3_4 sel3 VCC 0 line_source
-Xline3_5 sel3 VCC 0 line_source
-Xline3_6 sel3 VCC 0 line_source
-Xline4_1 sel4 VCC 0 line_source
-Xline4_2 sel4 VCC 0 line_source
-Xline4_3 sel4 VCC 0 line_source
-Xline4_4 sel4 VCC 0 line_source
-Xline4_5 sel4 VCC 0 line_source
-Xline4_6 sel4 VCC 0 line_source
-Xline5_1 sel5 VCC 0 line_source
-Xline5_2 sel5 VCC 0 line_source
-Xline5_3 sel5 VCC 0 line_source
-Xline5_4 sel5 VCC 0 line_source
-Xline5_5 sel5 VCC 0 line_source
-Xline5_6 sel5 VCC 0 line_source
-Xline6_1 sel6 VCC 0 line_source
-Xline6_2 sel6 VCC 0 line_source
-Xline6_3 sel6 VCC 0 line_source
-Xline6_4 sel6 VCC 0 line_source
-Xline6_5 sel6 VCC 0 line_source
-Xline6_6 sel6 VCC 0 line_source
-Xline7_1 sel7 VCC 0 line_source
-Xline7_2 sel7 VCC 0 line_source
-Xline7_3 sel7 VCC 0 line_source
-Xline7_4 sel7 VCC 0 line_source
-Xline7_5 sel7 VCC 0 line_source
-Xline7_6 sel7 VCC 0 line_source
+* Six line sources per column, each on a line that a pull-up holds at bit-line level, into three sense amplifiers
+* The sense amplifiers' sinks are left out of the supply figure; the line current that they pass stays in it.
+.include $ROOT/benches/column_load.spice
+Xload0 sel0 VPU dh0 dl0 dh1 dl1 dh2 dl2 0 column_load
+Xload1 sel1 VPU dh0 dl0 dh1 dl1 dh2 dl2 0 column_load
+Xload2 sel2 VPU dh0 dl0 dh1 dl1 dh2 dl2 0 column_load
+Xload3 sel3 VPU dh0 dl0 dh1 dl1 dh2 dl2 0 column_load
+Xload4 sel4 VPU dh0 dl0 dh1 dl1 dh2 dl2 0 column_load
+Xload5 sel5 VPU dh0 dl0 dh1 dl1 dh2 dl2 0 column_load
+Xload6 sel6 VPU dh0 dl0 dh1 dl1 dh2 dl2 0 column_load
+Xload7 sel7 VPU dh0 dl0 dh1 dl1 dh2 dl2 0 column_load
+Xsense0 dh0 dl0 out0 out0_n VSA VBS VCC 0 sense_amp
+Xsense1 dh1 dl1 out1 out1_n VSA VBS VCC 0 sense_amp
+Xsense2 dh2 dl2 out2 out2_n VSA VBS VCC 0 sense_amp
+
+* collector and emitter nodes of every npn13G2, for the Vce figure
+.include $ROOT/build/spice/servo_saves.spice
 
 .control
 set num_threads=1
@@ -89,6 +58,9 @@ let loopfailures = 0
 
 * Keep the loop nodes, the supply currents and the collector currents of the NOR3 gates
 save VSH VSHR SREP xbias.VBL sel5 i(Vcc) i(Vaddress)
+foreach plane 0 1 2
+  save @q.xsense{$plane}.xq3.qnpn13g2[ic] @q.xsense{$plane}.xq4.qnpn13g2[ic]
+end
 foreach gate 0 1 2 3 4 5 6 7
   save @q.xcolumns.xgate{$gate}.xqa.qnpn13g2[ic] @q.xcolumns.xgate{$gate}.xqb.qnpn13g2[ic]
   save @q.xcolumns.xgate{$gate}.xqc.qnpn13g2[ic] @q.xcolumns.xgate{$gate}.xqr.qnpn13g2[ic]
@@ -138,14 +110,21 @@ echo "servo: supply ramp and step"
 tran 0.5n 3u
 let error = v(SREP)-v(xbias.VBL)
 
-* Leave the address buffers, pins and NOR3 gates out of the supply current
+* Leave the address buffers, pins, NOR3 gates and sense amplifier sinks out of the supply current
 * The gates share the decoder's supply pin with the drivers, so their current is the sum of their collector currents.
 let gates = 0*time
 foreach gate 0 1 2 3 4 5 6 7
   let gates = gates + @q.xcolumns.xgate{$gate}.xqa.qnpn13g2[ic] + @q.xcolumns.xgate{$gate}.xqb.qnpn13g2[ic]
   let gates = gates + @q.xcolumns.xgate{$gate}.xqc.qnpn13g2[ic] + @q.xcolumns.xgate{$gate}.xqr.qnpn13g2[ic]
 end
-let supply = -i(Vcc) - i(Vaddress) - gates
+let sinks = 0*time
+foreach plane 0 1 2
+  let sinks = sinks + @q.xsense{$plane}.xq3.qnpn13g2[ic] + @q.xsense{$plane}.xq4.qnpn13g2[ic]
+end
+let supply = -i(Vcc) - i(Vaddress) - gates - sinks
+
+* Node voltages for the Vce figure of drover.startup
+write servo.raw
 
 * Start-up figures
 let errfinal = missing

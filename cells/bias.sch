@@ -153,49 +153,49 @@ C {devices/lab_pin.sym} 100 1610 0 1 {name=l77 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 100 1670 0 1 {name=l78 sig_type=std_logic lab=NREP}
 T {500, NOR3 load geometry} 140 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 550 1640 0 0 {name=QA1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 570 1610 0 1 {name=l79 sig_type=std_logic lab=S1A}
+C {devices/lab_pin.sym} 570 1610 0 1 {name=l79 sig_type=std_logic lab=C1A}
 C {devices/lab_pin.sym} 530 1640 0 0 {name=l80 sig_type=std_logic lab=SREP}
 C {devices/lab_pin.sym} 570 1670 0 1 {name=l81 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 570 1640 0 1 {name=l82 sig_type=std_logic lab=GND}
 T {servo input pair, 4 x Nx=1 per side against offset} 590 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 1640 0 0 {name=QA2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1020 1610 0 1 {name=l83 sig_type=std_logic lab=S1A}
+C {devices/lab_pin.sym} 1020 1610 0 1 {name=l83 sig_type=std_logic lab=C1A}
 C {devices/lab_pin.sym} 980 1640 0 0 {name=l84 sig_type=std_logic lab=SREP}
 C {devices/lab_pin.sym} 1020 1670 0 1 {name=l85 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 1020 1640 0 1 {name=l86 sig_type=std_logic lab=GND}
 T {as QA1} 1040 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1450 1640 0 0 {name=QA3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1470 1610 0 1 {name=l87 sig_type=std_logic lab=S1A}
+C {devices/lab_pin.sym} 1470 1610 0 1 {name=l87 sig_type=std_logic lab=C1A}
 C {devices/lab_pin.sym} 1430 1640 0 0 {name=l88 sig_type=std_logic lab=SREP}
 C {devices/lab_pin.sym} 1470 1670 0 1 {name=l89 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 1470 1640 0 1 {name=l90 sig_type=std_logic lab=GND}
 T {as QA1} 1490 1580 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 1860 0 0 {name=QA4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 120 1830 0 1 {name=l91 sig_type=std_logic lab=S1A}
+C {devices/lab_pin.sym} 120 1830 0 1 {name=l91 sig_type=std_logic lab=C1A}
 C {devices/lab_pin.sym} 80 1860 0 0 {name=l92 sig_type=std_logic lab=SREP}
 C {devices/lab_pin.sym} 120 1890 0 1 {name=l93 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 120 1860 0 1 {name=l94 sig_type=std_logic lab=GND}
 T {as QA1} 140 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 550 1860 0 0 {name=QB1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 570 1830 0 1 {name=l95 sig_type=std_logic lab=S1B}
+C {devices/lab_pin.sym} 570 1830 0 1 {name=l95 sig_type=std_logic lab=C1B}
 C {devices/lab_pin.sym} 530 1860 0 0 {name=l96 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 570 1890 0 1 {name=l97 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 570 1860 0 1 {name=l98 sig_type=std_logic lab=GND}
 T {servo input pair, VBL side} 590 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 1860 0 0 {name=QB2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1020 1830 0 1 {name=l99 sig_type=std_logic lab=S1B}
+C {devices/lab_pin.sym} 1020 1830 0 1 {name=l99 sig_type=std_logic lab=C1B}
 C {devices/lab_pin.sym} 980 1860 0 0 {name=l100 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1020 1890 0 1 {name=l101 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 1020 1860 0 1 {name=l102 sig_type=std_logic lab=GND}
 T {as QB1} 1040 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1450 1860 0 0 {name=QB3 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1470 1830 0 1 {name=l103 sig_type=std_logic lab=S1B}
+C {devices/lab_pin.sym} 1470 1830 0 1 {name=l103 sig_type=std_logic lab=C1B}
 C {devices/lab_pin.sym} 1430 1860 0 0 {name=l104 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1470 1890 0 1 {name=l105 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 1470 1860 0 1 {name=l106 sig_type=std_logic lab=GND}
 T {as QB1} 1490 1800 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 2080 0 0 {name=QB4 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 120 2050 0 1 {name=l107 sig_type=std_logic lab=S1B}
+C {devices/lab_pin.sym} 120 2050 0 1 {name=l107 sig_type=std_logic lab=C1B}
 C {devices/lab_pin.sym} 80 2080 0 0 {name=l108 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 120 2110 0 1 {name=l109 sig_type=std_logic lab=ST}
 C {devices/lab_pin.sym} 120 2080 0 1 {name=l110 sig_type=std_logic lab=GND}
@@ -207,31 +207,31 @@ T {26 k, 10 uA tail} 590 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1000 2080 0 0 {name=R1A w=1e-6 l=108.1e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1000 2050 0 1 {name=l113 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1000 2110 0 1 {name=l114 sig_type=std_logic lab=S1A}
-T {160 k, 0.8 V drop keeps QA Vce below 1.5 V at fast_hot} 1040 2020 0 0 0.2 0.2 {}
+T {160 k, 0.8 V drop, first-stage gain of about 30} 1040 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 1450 2080 0 0 {name=R1B w=1e-6 l=108.1e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1450 2050 0 1 {name=l115 sig_type=std_logic lab=VCC}
 C {devices/lab_pin.sym} 1450 2110 0 1 {name=l116 sig_type=std_logic lab=S1B}
 T {160 k, matches R1A} 1490 2020 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 100 2300 0 0 {name=QR3a model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 120 2270 0 1 {name=l117 sig_type=std_logic lab=S1R}
+C {devices/lab_pin.sym} 120 2270 0 1 {name=l117 sig_type=std_logic lab=C1R}
 C {devices/lab_pin.sym} 80 2300 0 0 {name=l118 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 120 2330 0 1 {name=l119 sig_type=std_logic lab=STR}
 C {devices/lab_pin.sym} 120 2300 0 1 {name=l120 sig_type=std_logic lab=GND}
 T {replica of a balanced input half, same devices and density} 140 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 550 2300 0 0 {name=QR3b model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 570 2270 0 1 {name=l121 sig_type=std_logic lab=S1R}
+C {devices/lab_pin.sym} 570 2270 0 1 {name=l121 sig_type=std_logic lab=C1R}
 C {devices/lab_pin.sym} 530 2300 0 0 {name=l122 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 570 2330 0 1 {name=l123 sig_type=std_logic lab=STR}
 C {devices/lab_pin.sym} 570 2300 0 1 {name=l124 sig_type=std_logic lab=GND}
 T {as QR3a} 590 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 2300 0 0 {name=QR3c model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1020 2270 0 1 {name=l125 sig_type=std_logic lab=S1R}
+C {devices/lab_pin.sym} 1020 2270 0 1 {name=l125 sig_type=std_logic lab=C1R}
 C {devices/lab_pin.sym} 980 2300 0 0 {name=l126 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1020 2330 0 1 {name=l127 sig_type=std_logic lab=STR}
 C {devices/lab_pin.sym} 1020 2300 0 1 {name=l128 sig_type=std_logic lab=GND}
 T {as QR3a} 1040 2240 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1450 2300 0 0 {name=QR3d model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1470 2270 0 1 {name=l129 sig_type=std_logic lab=S1R}
+C {devices/lab_pin.sym} 1470 2270 0 1 {name=l129 sig_type=std_logic lab=C1R}
 C {devices/lab_pin.sym} 1430 2300 0 0 {name=l130 sig_type=std_logic lab=VBL}
 C {devices/lab_pin.sym} 1470 2330 0 1 {name=l131 sig_type=std_logic lab=STR}
 C {devices/lab_pin.sym} 1470 2300 0 1 {name=l132 sig_type=std_logic lab=GND}
@@ -299,17 +299,17 @@ C {devices/lab_pin.sym} 550 3150 0 1 {name=l165 sig_type=std_logic lab=VSH}
 C {devices/lab_pin.sym} 550 3210 0 1 {name=l166 sig_type=std_logic lab=GND}
 T {1 pF holds VSH against driver kickback} 590 3120 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1000 3180 0 0 {name=QK1 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1020 3150 0 1 {name=l167 sig_type=std_logic lab=S1B}
+C {devices/lab_pin.sym} 1020 3150 0 1 {name=l167 sig_type=std_logic lab=C1B}
 C {devices/lab_pin.sym} 980 3180 0 0 {name=l168 sig_type=std_logic lab=SREP}
 C {devices/lab_pin.sym} 1020 3210 0 1 {name=l169 sig_type=std_logic lab=TK}
 C {devices/lab_pin.sym} 1020 3180 0 1 {name=l170 sig_type=std_logic lab=GND}
-T {start-up clamp pair, collector on the idle S1B keeps Vce below 1.4 V} 1040 3120 0 0 0.2 0.2 {}
+T {start-up clamp pair, collector below QDB on the idle side} 1040 3120 0 0 0.2 0.2 {}
 C {sg13g2_pr/npn13G2.sym} 1450 3180 0 0 {name=QK2 model=npn13G2 spiceprefix=X Nx=1}
-C {devices/lab_pin.sym} 1470 3150 0 1 {name=l171 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 1470 3150 0 1 {name=l171 sig_type=std_logic lab=KD}
 C {devices/lab_pin.sym} 1430 3180 0 0 {name=l172 sig_type=std_logic lab=KR}
 C {devices/lab_pin.sym} 1470 3210 0 1 {name=l173 sig_type=std_logic lab=TK}
 C {devices/lab_pin.sym} 1470 3180 0 1 {name=l174 sig_type=std_logic lab=GND}
-T {as QK1, against KR} 1490 3120 0 0 0.2 0.2 {}
+T {as QK1, against KR, collector below QDK} 1490 3120 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 100 3400 0 0 {name=RTK w=1e-6 l=23.6e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 100 3370 0 1 {name=l175 sig_type=std_logic lab=TK}
 C {devices/lab_pin.sym} 100 3430 0 1 {name=l176 sig_type=std_logic lab=GND}
@@ -350,3 +350,43 @@ C {devices/lab_pin.sym} 80 3840 0 0 {name=l194 sig_type=std_logic lab=K}
 C {devices/lab_pin.sym} 120 3870 0 1 {name=l195 sig_type=std_logic lab=VSH}
 C {devices/lab_pin.sym} 120 3840 0 1 {name=l196 sig_type=std_logic lab=GND}
 T {clamp follower, shares RFC with QF} 140 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 550 3840 0 0 {name=QDA model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 570 3810 0 1 {name=l197 sig_type=std_logic lab=S1A}
+C {devices/lab_pin.sym} 530 3840 0 0 {name=l198 sig_type=std_logic lab=S1A}
+C {devices/lab_pin.sym} 570 3870 0 1 {name=l199 sig_type=std_logic lab=C1A}
+C {devices/lab_pin.sym} 570 3840 0 1 {name=l200 sig_type=std_logic lab=GND}
+T {level shift, takes one Vbe off the input pair's Vce at any current} 590 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1000 3840 0 0 {name=QDB model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1020 3810 0 1 {name=l201 sig_type=std_logic lab=S1B}
+C {devices/lab_pin.sym} 980 3840 0 0 {name=l202 sig_type=std_logic lab=S1B}
+C {devices/lab_pin.sym} 1020 3870 0 1 {name=l203 sig_type=std_logic lab=C1B}
+C {devices/lab_pin.sym} 1020 3840 0 1 {name=l204 sig_type=std_logic lab=GND}
+T {as QDA} 1040 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 1450 3840 0 0 {name=QDR model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 1470 3810 0 1 {name=l205 sig_type=std_logic lab=S1R}
+C {devices/lab_pin.sym} 1430 3840 0 0 {name=l206 sig_type=std_logic lab=S1R}
+C {devices/lab_pin.sym} 1470 3870 0 1 {name=l207 sig_type=std_logic lab=C1R}
+C {devices/lab_pin.sym} 1470 3840 0 1 {name=l208 sig_type=std_logic lab=GND}
+T {as QDA, keeps the replica half at the input's Vce} 1490 3780 0 0 0.2 0.2 {}
+C {sg13g2_pr/npn13G2.sym} 100 4060 0 0 {name=QDK model=npn13G2 spiceprefix=X Nx=1}
+C {devices/lab_pin.sym} 120 4030 0 1 {name=l209 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 80 4060 0 0 {name=l210 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 120 4090 0 1 {name=l211 sig_type=std_logic lab=KD}
+C {devices/lab_pin.sym} 120 4060 0 1 {name=l212 sig_type=std_logic lab=GND}
+T {as QDA: K rides near IREF - Vbe while QK2 is off} 140 4000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 550 4060 0 0 {name=RDA w=1e-6 l=700e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 550 4030 0 1 {name=l213 sig_type=std_logic lab=S1A}
+C {devices/lab_pin.sym} 550 4090 0 1 {name=l214 sig_type=std_logic lab=C1A}
+T {1 M across QDA: C1A keeps a DC path while its side is off, which the whole ROM needs for its operating point to converge} 590 4000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1000 4060 0 0 {name=RDB w=1e-6 l=700e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1000 4030 0 1 {name=l215 sig_type=std_logic lab=S1B}
+C {devices/lab_pin.sym} 1000 4090 0 1 {name=l216 sig_type=std_logic lab=C1B}
+T {as RDA} 1040 4000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 1450 4060 0 0 {name=RDR w=1e-6 l=700e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 1450 4030 0 1 {name=l217 sig_type=std_logic lab=S1R}
+C {devices/lab_pin.sym} 1450 4090 0 1 {name=l218 sig_type=std_logic lab=C1R}
+T {as RDA} 1490 4000 0 0 0.2 0.2 {}
+C {sg13g2_pr/rhigh.sym} 100 4280 0 0 {name=RDK w=1e-6 l=700e-6 model=rhigh body=GND spiceprefix=X b=0 m=1}
+C {devices/lab_pin.sym} 100 4250 0 1 {name=l219 sig_type=std_logic lab=K}
+C {devices/lab_pin.sym} 100 4310 0 1 {name=l220 sig_type=std_logic lab=KD}
+T {as RDA, across QDK} 140 4220 0 0 0.2 0.2 {}

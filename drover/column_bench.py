@@ -10,7 +10,7 @@ which is why the start run has two.
 So the bench starts in two runs:
 
 1. the same netlist with self-heating switched off (selft=0 on every npn13G2), operating point only, first with
-   the KLU solver and, where that fails, with the default one (no transient operating point in this run, so a
+   the default solver and, where that fails, with KLU (no transient operating point in this run, so a
    failing solver ends after its gmin and source stepping). It writes every node voltage and each device's
    dissipated power.
 2. the deck itself, self-heating on, with a .nodeset of every node from run 1 and of every device's thermal node
@@ -33,7 +33,7 @@ DECK = ROOT / "benches" / "column.sp"
 DEVICE = "npn13g2"
 PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim"}
 # solvers of the start run, in this order; a start that fails with one goes on with the next
-SOLVERS = ["klu", "sparse"]
+SOLVERS = ["sparse", "klu"]
 FIGURES = ["column_sense_swing_mv", "column_bitline_delta_mv", "column_out_swing_mv", "column_row_step_ps",
            "column_col_step_ps", "column_vce_max_v", "column_pullup_vbc_max_v", "column_sense_vbc_max_v"]
 

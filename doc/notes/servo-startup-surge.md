@@ -15,7 +15,7 @@ nodes stay about 0.3 V below the replica, so their line sources remain off. The 
 
 | devices | function |
 | --- | --- |
-| QK1, QK2, RTK | comparator of SREP against KR with a 10 uA tail, QK1 collector on the idle S1B |
+| QK1, QK2, RTK | comparator of SREP against KR with a 10 uA tail, QK1 collector on the idle side below QDB, QK2 below QDK |
 | RKA, RKB | divider from VBS to VBL that puts KR 80 mV above VBL at tt (71 to 88 mV over the corners) |
 | RKC, QKF | comparator load K and the follower from K onto VSH, which shares RFC with QF |
 | QKC, RKE | catch from IREF that holds K 0.11 to 0.23 V below the servo output O |
