@@ -17,7 +17,16 @@ The target runs ``studies/crossings.sh``, which calls ``signoff sim`` for the be
 column and offset (``--samples 0``, the nominal run) with ``studies/crossings.toml``, and the plane bench with
 ``studies/crossings_plane.toml``, at each corner of ``studies/crossing_corners.toml``, four corners at a time. Each
 bench's output is kept in build/crossings/BENCH.CORNER.txt. The target fails when any bench fails to run or any
-row is missed; it fails now because servo_startup_current is missed at every corner, as in the sign-off.
+row is missed; it fails now because servo_startup_current is missed, as in the sign-off. The column bench's figures
+below come from ``signoff sim studies/crossings.toml column --corner CORNER`` at each corner, run again after its
+start took the default solver before KLU. The read's Vce comes from ``signoff sim studies/crossings.toml read4g
+--corner CORNER`` at the crossings with 2.625 V, which the target does not run.
+
+The rows servo_startup_current, servo_startup_surge and servo_startup_vce run at both 2.375 V and 2.625 V at every
+corner, so at the crossings they give the worse of the two supplies, whatever the corner's own supply.
+
+Results
+-------
 
 .. list-table:: Corners
    :header-rows: 1
@@ -86,20 +95,28 @@ row is missed; it fails now because servo_startup_current is missed at every cor
      - wcs
      - wcs
      - bcs
+   * - typical_cold_high
+     - tt
+     - 2.625
+     - -40
+     - typical
+     - typical
+     - typical
+   * - typical_hot_low
+     - tt
+     - 2.375
+     - 85
+     - typical
+     - typical
+     - typical
 
-The rows servo_startup_current and servo_startup_surge run at both 2.375 V and 2.625 V at every corner, so at
-the crossings they give the worse of the two supplies, whatever the corner's own supply.
+Every block reached its operating point at every crossing, except the column bench at the two fast, cold
+crossings (below). The table gives each row's figure. In the headings SHFP is slow HBT with fast passives and
+FHSP fast HBT with slow passives.
 
-Results
--------
-
-Every block works at every crossing: each bench reached its operating point and printed every figure, and the
-plane bench read its plane without a bit error at every corner. The table gives each row's figure. In the headings
-SHFP is slow HBT with fast passives and FHSP fast HBT with slow passives.
-
-.. list-table:: Rows at the crossings (run of ``make crossings`` of this release)
+.. list-table:: Rows at the crossings (``make crossings`` on this circuit)
    :header-rows: 1
-   :widths: 22 10 9 9 9 9 9 9 9 9
+   :widths: 22 8 8 8 8 8 8 8 8 8 8
 
    * - Row (limit)
      - slow cold 2.625 V
@@ -110,6 +127,8 @@ SHFP is slow HBT with fast passives and FHSP fast HBT with slow passives.
      - SHFP hot
      - FHSP cold
      - FHSP hot
+     - typical cold 2.625 V
+     - typical hot 2.375 V
    * - nor3_input_vbc (at most 0.35 V)
      - 0.331
      - 0.278
@@ -119,15 +138,19 @@ SHFP is slow HBT with fast passives and FHSP fast HBT with slow passives.
      - 0.273
      - 0.337
      - 0.330
+     - 0.309
+     - 0.301
    * - select_settling (at most 10 mV)
      - 0.71
      - 2.16
      - 1.73
      - 1.66
      - 0.58
-     - 0.004
+     - 0.00
      - 1.81
      - 1.57
+     - 1.26
+     - 1.04
    * - select_unselected_margin (at least 300 mV)
      - 419
      - 327
@@ -137,76 +160,133 @@ SHFP is slow HBT with fast passives and FHSP fast HBT with slow passives.
      - 309
      - 426
      - 409
+     - 387
+     - 362
    * - servo_phase_margin (at least 45 deg)
-     - 100.3
-     - 104.5
-     - 108.3
-     - 111.5
-     - 106.4
+     - 97.9
+     - 101.2
+     - 104.6
+     - 106.2
      - 103.0
-     - 102.1
-     - 95.3
+     - 100.0
+     - 99.6
+     - 93.1
+     - 105.3
+     - 86.7
    * - servo_startup (at most 3 mV)
-     - 0.78
+     - 1.20
      - 0.08
-     - 0.57
-     - 0.61
-     - 0.57
+     - 0.59
+     - 0.62
+     - 0.59
      - 0.13
-     - 0.77
-     - 0.32
+     - 1.18
+     - 0.09
+     - 0.60
+     - 0.52
    * - servo_startup_surge (at most 4 mA)
-     - 2.43
-     - 1.03
-     - 3.33
-     - 3.33
-     - 3.34
-     - 1.35
-     - 2.52
-     - 1.72
+     - 1.98
+     - 1.48
+     - 1.76
+     - 1.76
+     - 2.30
+     - 2.57
+     - 1.45
+     - 0.42
+     - 1.87
+     - 0.26
    * - servo_startup_current (at most 16 mA)
-     - 18.18, missed
-     - 17.59, missed
-     - 20.31, missed
-     - 20.31, missed
-     - 20.19, missed
-     - 17.70, missed
-     - 18.42, missed
-     - 17.20, missed
+     - 17.47, missed
+     - 18.20, missed
+     - 18.51, missed
+     - 18.51, missed
+     - 19.07, missed
+     - 19.13, missed
+     - 17.06, missed
+     - 15.79
+     - 17.86, missed
+     - 16.08, missed
+   * - servo_startup_vce (at most 1.5 V)
+     - 1.437
+     - 1.420
+     - 1.366
+     - 1.366
+     - 1.350
+     - 1.414
+     - 1.446
+     - 1.442
+     - 1.411
+     - 1.390
    * - pullup_headroom (at most 0.15 V)
-     - 0.105
-     - 0.104
-     - 0.066
-     - 0.068
-     - 0.063
-     - 0.089
-     - 0.106
-     - 0.149
+     - 0.072
+     - 0.077
+     - no figure
+     - no figure
+     - 0.035
+     - 0.062
+     - 0.073
+     - 0.118
+     - 0.057
+     - 0.092
    * - plane_sense_swing (at least 80 mV)
-     - 128.7
-     - 92.6
-     - 103.0
-     - 103.8
+     - 128.8
+     - 92.7
+     - 103.1
+     - 103.9
      - 100.1
-     - 80.4
-     - 126.6
-     - 126.1
+     - 80.6
+     - 126.7
+     - 126.0
+     - 117.1
+     - 106.5
 
 The nominal latch offset (offset bench without mismatch) stays within 0.1 mV at every crossing.
+
+.. list-table:: Largest npn13G2 Vce over the 4 GHz read (read4g, plane 0 extracted)
+   :header-rows: 1
+   :widths: 40 15 15 30
+
+   * - Corner
+     - Vce
+     - Bit errors
+     - Device
+   * - slow_cold_high (ss, wcs, 2.625 V, -40 C)
+     - 1.422 V
+     - 0
+     - xrom.xbias.xqf
+   * - fast_cold_high (ff, bcs, 2.625 V, -40 C; vce_max_fast_cold of the sign-off)
+     - 1.355 V
+     - 0
+     - xrom.xbias.xqf
+   * - fast_hbt_slow_passive_cold (ff, wcs, 2.625 V, -40 C)
+     - 1.430 V
+     - 0
+     - xrom.xbias.xqf
+   * - fast_hbt_slow_passive_hot (ff, wcs, 2.625 V, 85 C)
+     - 1.438 V
+     - 0
+     - xrom.xbias.xqf
+   * - typical_cold_high (tt, 2.625 V, -40 C)
+     - 1.398 V
+     - 0
+     - xrom.xbias.xqf
 
 What the crossings showed
 -------------------------
 
-- select_unselected_margin was 298.8 mV at SHFP hot in the first run, against at least 300 mV. The unselected
-  select node sits below VBL by the switch current times the driver's load resistor RL, and with fast passives
-  and slow transistors at 85 C that product came out short. RL was lengthened from 2.31 to 2.40 um (667 to
-  690 ohm), which gives 309.1 mV there and 323.9 mV at fast_hot, with Q2's Vbc still below 0.35 V. The sign-off
-  has no such corner, so the case is listed in signoff/pending.
-- Three rows hold with little margin at a crossing: plane_sense_swing at SHFP hot (80.4 mV against 80 mV,
-  0.5 %), pullup_headroom at FHSP hot (0.149 V against 0.15 V, 0.4 %) and select_unselected_margin at SHFP hot
-  (309.1 mV against 300 mV, 3 %).
-  None of these corners is in the sign-off; a later change to the line current, delta or the sense amplifier's
-  series resistors must be checked here again.
-- servo_startup_current is missed at every crossing, as at every sign-off corner, and is worst with fast
-  transistors at -40 C and 2.625 V (20.3 mA): the settled current of the selected column is higher there. Its
-  surge above the settled current stays at most 3.34 mA.
+- No npn13G2 exceeds 1.5 V at any crossing. The servo bench's largest Vce while VCC is within its range, the
+  start-up from a 1 us ramp included, is at most 1.446 V (FHSP cold), and the settled read at the 2.625 V crossings
+  at most 1.438 V (FHSP hot), both on the VSH follower QF. Before the servo's first stage got a diode in each
+  collector path, the servo bench gave 1.730 V at slow_cold with 2.625 V and the read 1.609 V at fast_cold_high
+  (doc/notes/servo-input-vce.md).
+- The column bench has no figure at the two fast, cold crossings. At fast_cold_low its start run without
+  self-heating finds no operating point with the default solver and the KLU run that follows finds it, but the
+  sign-off voids a run whose output holds an ngspice error; at fast_cold_high the default solver's start had not
+  ended after 11 minutes and was stopped. The same start with KLU first failed at three other crossings and at
+  slow_cold. Both are listed in signoff/pending.
+- Three rows hold with less than 4 % margin at a crossing: plane_sense_swing at SHFP hot (80.6 mV against 80 mV),
+  select_unselected_margin at SHFP hot (309.1 mV against 300 mV) and servo_startup_vce at FHSP cold (1.446 V
+  against 1.5 V). None of these corners is in the sign-off; a later change to the line current, delta or the sense
+  amplifier's series resistors must be checked here again.
+- servo_startup_current is missed at every crossing but FHSP hot, as at every sign-off corner but slow_hot, and
+  is worst with slow transistors and fast passives at 85 C (19.13 mA). Its surge above the settled current stays at most 2.57 mA.

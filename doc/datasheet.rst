@@ -23,9 +23,9 @@ Every figure below says where it comes from:
 - **M**: the real-number SystemVerilog model (model/drover_rom.sv) in Verilator.
 - **L**: the phase accumulator's logic benches and the stock OpenROAD flow.
 
-The E, S and M figures of the tables come from the sign-off run of release 1.1.0 (``signoff run`` on
-signoff/drover_rom.toml and signoff/plane0.toml, the commands that ``.ci/run`` runs); the model's stage table
-comes from the model bench of that run. The curves were drawn on the circuit of 1.0.0, whose VSA sat 30 mV lower,
+The E, S and M figures of the tables come from the sign-off run of release 1.1.1 (``signoff run`` on
+signoff/drover_rom.toml and signoff/plane0.toml, the commands that ``.ci/run`` runs); the model's stage table comes
+from the model bench of release 1.1.0, whose circuit differs only in the servo's first stage. The curves were drawn on the circuit of 1.0.0, whose VSA sat 30 mV lower,
 with ``make figures`` (``signoff sim signoff/drover_rom.toml read4g --corner CORNER``) and ``make model-figure``
 (the model bench at the four corners), and were not drawn again: between the two releases the read's access and
 swing moved by at most 0.2 ps and 0.2 mV, and the model's access by at most 0.4 ps. The L figures come from the
@@ -94,6 +94,10 @@ Operating conditions
      -
      - 20 ps
      -
+   * - Supply ramp from 0 V for which start-up is shown, with IREF rising alongside
+     - 1 us
+     -
+     -
 
 The sign-off corners are tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C), slow_hot (ss, 2.375 V, 85 C) and
 fast_hot (ff, 2.625 V, 85 C), with the kit's worst-case or best-case resistors, capacitors and HBTs to match, and
@@ -148,7 +152,7 @@ Specification
    * - Access, worst transition (access)
      - at most 160 ps
      - 90.2 ps E
-     - 101.7 ps E
+     - 101.9 ps E
      - 132.3 ps E
      - 80.0 ps E
    * - Sense-input swing, worst read (sense_swing)
@@ -157,7 +161,7 @@ Specification
      - 127.7 mV E
      - 117.9 mV E
      - 96.3 mV E
-   * - Largest npn13G2 Vce, 643 devices (vce_max)
+   * - Largest npn13G2 Vce, 647 devices, settled read with IREF applied (vce_max)
      - at most 1.5 V
      - 1.318 V E
      - 1.390 V E
@@ -171,26 +175,26 @@ Specification
      -
    * - Latch offset, 3 sigma of 30 samples (latch_offset)
      - within 12 mV at tt
-     - -8.2 to 8.1 mV S
+     - -8.6 to 9.0 mV S
      -
      -
      -
    * - Servo phase margin (servo_phase_margin)
      - at least 45 deg
-     - 99.2 deg S
-     - 83.6 deg S
-     - 75.5 deg S
-     - 110.6 deg S
+     - 96.6 deg S
+     - 81.4 deg S
+     - 73.9 deg S
+     - 106.0 deg S
    * - Servo error after a supply ramp from 0 V (servo_startup)
      - at most 3 mV
-     - 0.18 mV S
-     - 0.74 mV S
-     - 0.95 mV S
-     - 0.22 mV S
+     - 0.25 mV S
+     - 1.16 mV S
+     - 0.75 mV S
+     - 0.23 mV S
    * - Model against extracted access, worst transition (model_agreement)
      - at most 15 ps
      - 2.6 ps M/E
-     - 2.5 ps M/E
+     - 2.4 ps M/E
      - 9.9 ps M/E
      - 1.2 ps M/E
    * - Phase accumulator bench failures (logic_bench)
@@ -232,16 +236,17 @@ Specification
    * - Access spread over the sweep (access_spread, stretch)
      - at most 20 ps
      - 14.7 ps E
-     - 20.9 ps E, missed
+     - 21.1 ps E, missed
      - 35.7 ps E, missed
      - 13.2 ps E
 
 Rows held with less than 10 % margin: vce_max at fast_hot (5 %, on the bias cell's VBS helper) and at slow_cold
-(7 %, on a select driver's collector follower), and supply_current (9 %). The stretch row access_spread is
+(7 %, on a select driver's collector follower), servo_startup_vce below (4 %, on the VSH follower while the servo
+settles after the ramp), and supply_current (9 %). The vce_max figures are of the settled read with IREF applied. The stretch row access_spread is
 missed at the slow corners, because the 63 to 0 step is slower than the other reads (see the figure above).
 
 The project adds its own rows on the blocks, judged at the same corners (S, except plane_sense_swing, which is E
-on the drawn plane alone):
+on the drawn plane alone, and vce_max_fast_cold, which is E on the whole read):
 
 .. list-table::
    :header-rows: 1
@@ -273,16 +278,28 @@ on the drawn plane alone):
      - 324 mV
    * - Start-up surge above the settled current (servo_startup_surge)
      - at most 4 mA
-     - 1.88 mA
-     - 2.43 mA
-     - 1.66 mA
-     - 1.03 mA
+     - 0.89 mA
+     - 1.98 mA
+     - 0.71 mA
+     - 1.48 mA
    * - Select path peak current during the supply ramp (servo_startup_current)
      - at most 16 mA
-     - 17.92 mA, missed
-     - 18.18 mA, missed
-     - 16.88 mA, missed
-     - 17.59 mA, missed
+     - 16.61 mA, missed
+     - 17.47 mA, missed
+     - 15.54 mA
+     - 18.20 mA, missed
+   * - Largest npn13G2 Vce of the servo bench while VCC is within 2.375 to 2.625 V, 1 us ramp (servo_startup_vce)
+     - at most 1.5 V
+     - 1.399 V
+     - 1.437 V
+     - 1.411 V
+     - 1.420 V
+   * - Largest npn13G2 Vce over the read, ff, bcs, 2.625 V, -40 C (vce_max_fast_cold)
+     - at most 1.5 V
+     -
+     -
+     -
+     - 1.355 V E
    * - Pull-up forward Vbc (pullup_headroom)
      - at most 0.15 V
      - 0.077 V
@@ -298,7 +315,13 @@ on the drawn plane alone):
 
 servo_startup_current is out of reach after three recorded attempts. Its 16 mA bound was set when the bench held
 every column unselected, and with the real column decoder one column is always selected, so the settled current
-alone is 15.3 to 17.4 mA. The surge above it is held by servo_startup_surge.
+alone is 14.8 to 16.7 mA. The surge above it is held by servo_startup_surge.
+
+The servo bench drives the bias cell as the ROM does: the replica driver, the column decoder with three address
+buffers at a held address, and six line sources on each select line, whose lines pull-ups hold at bit-line level
+into three sense amplifiers. The supply ramps from 0 V in 1 us with IREF rising alongside, settles, and steps by
+50 mV. servo_startup_vce is the largest Vce of its 273 npn13G2 over the samples where VCC is within 2.375 to
+2.625 V.
 
 The same column bench under mismatch, 30 fixed seeds at slow_hot (studies/mismatch.toml, ``make mismatch``, run
 outside CI): the sense-input swing is at least 97.8 mV (column_sense_swing_mismatch, at least 80 mV) and the

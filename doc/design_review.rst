@@ -3,9 +3,9 @@ Design review
 
 The plan of drover-rom was reviewed before any circuit was designed, a second review of the plan came later,
 and the revised plan was reviewed again after the first release (RR-1 to RR-5). The cases met while building the
-second and last releases and of 1.1.0 follow as NC-1 to NC-8. Each fault below was shown with a concrete failing case. The table keeps
+second and last releases and of 1.1.0 and 1.1.1 follow as NC-1 to NC-9. Each fault below was shown with a concrete failing case. The table keeps
 the case, its severity, the fix that was built (or the reason there is none), the test or run that covers it,
-and its status in the current release (1.1.0). Figures name the run that made them: the read figures come from
+and its status in the current release (1.1.1). Figures name the run that made them: the read figures come from
 `signoff sim signoff/drover_rom.toml read4g --corner CORNER` with plane 0 extracted, the block figures from the
 same command with the block bench named.
 
@@ -34,7 +34,7 @@ same command with the block bench named.
      - serious
      - Pull-ups at the cell's size, 0.6 mA line current, the column step budgeted at 25 ps.
      - read4g access_ps at every corner, and the worst transition printed by the read measurement.
-     - met at every corner with plane 0 extracted (worst 132.3 ps at slow_hot, the 63 to 0 step on plane 0, in the sign-off run of 1.1.0)
+     - met at every corner with plane 0 extracted (worst 132.3 ps at slow_hot, the 63 to 0 step on plane 0, in the sign-off run of 1.1.1)
    * - DR-3
      - A shift current mirrored from IREF cannot follow VCC, so at slow_cold no line source conducts and at
        fast_hot every column conducts.
@@ -59,14 +59,14 @@ same command with the block bench named.
      - serious
      - A diode-connected npn13G2 or a cascode above every such sink.
      - read4g vce_max_v over every npn13G2 of the ROM, bias included (636 devices), at every corner.
-     - met at every corner: at most 1.422 V at fast_hot (xrom.xbias.xqh), 643 devices
+     - met at every corner: at most 1.422 V at fast_hot (xrom.xbias.xqh), 647 devices; 1.355 V at ff, bcs, 2.625 V, -40 C (NC-9)
    * - DR-6
      - A single-instance latch input pair has 3 sigma of about 11.3 mV, so one seed set in three fails
        12 mV.
      - serious
      - Each master data transistor is four repeated instances.
      - offset bench, 30 fixed-seed samples at typical, row latch_offset.
-     - met: -8.2 to 8.1 mV with the latch biased from the bias cell (offset bench, 30 samples at tt)
+     - met: -8.6 to 9.0 mV with the latch biased from the bias cell (offset bench, 30 samples at tt)
    * - DR-7
      - The old word line falls to VPU in 37 ps on 0.6 mA, and the old column's bases fall in 38 ps, so two
        columns conduct for about 25 ps on the 7 to 0 step.
@@ -126,7 +126,7 @@ same command with the block bench named.
        that keeps the clamp close to its threshold during the ramp.
      - servo bench at both supply ends of every corner: servo_startup (at most 3 mV), servo_startup_surge (at
        most 4 mA above the settled current) and servo_startup_current (16 mA).
-     - surge met (0.23 to 2.43 mA in the CI run, 3.34 mA at the crossings); servo_startup_current out of reach (16.85 to 18.18 mA)
+     - surge met (0.28 to 1.98 mA in the sign-off run, 2.57 mA at the crossings); servo_startup_current out of reach (met at slow_hot, 15.54 mA; up to 18.20 mA at fast_hot)
    * - RR-2
      - The build writes planes 1 and 2 before any extraction exists, so on a clean clone their loads cannot come
        from plane 0's extraction.
@@ -180,7 +180,7 @@ same command with the block bench named.
      - The servo bench drives its drivers from the real column decoder and three address buffers at a held
        address; the offset bench biases the latch and clock buffer from the bias cell with IREF.
      - servo and offset benches.
-     - fixed: latch_offset -8.2 to 8.1 mV (3 sigma, 30 samples, tt)
+     - fixed: latch_offset -8.6 to 9.0 mV (3 sigma, 30 samples, tt)
    * - NC-4
      - The data lines were estimated at 10 fF for about 100 um of wire; the drawn plane has 12.8 fF.
      - minor
@@ -208,7 +208,7 @@ same command with the block bench named.
      - Two column-step line falls and a tail term for an old line left floating, each characterised on its own
        reads of plane 0 (doc/notes/model-agreement.md).
      - model bench, row model_agreement at every corner.
-     - met: 2.6, 2.5, 9.9 and 1.2 ps (tt, slow_cold, slow_hot, fast_hot)
+     - met: 2.6, 2.4, 9.9 and 1.2 ps (tt, slow_cold, slow_hot, fast_hot)
    * - NC-7
      - The phase accumulator as a plain 8-bit adder loop with three lane adders missed setup by 1.36 ns at the
        kit's slow corner at 1 ns, where a flip-flop leaves about 0.43 ns for logic.
@@ -225,9 +225,16 @@ same command with the block bench named.
        NaN in the self-heating limiter, so every operating point was left to gmin stepping alone; and a start
        without self-heating leaves each device's thermal node unconnected.
      - serious
-     - The column bench (drover/column_bench.py) first finds the operating point without self-heating (KLU, then
-       the default solver if KLU fails), then runs the unchanged deck with self-heating from a .nodeset of every
+     - The column bench (drover/column_bench.py) first finds the operating point without self-heating (the
+       default solver, then KLU if it fails), then runs the unchanged deck with self-heating from a .nodeset of every
        node and of every thermal node at the device's power times its thermal resistance
        (doc/notes/column-operating-point.md).
      - column bench at every corner; studies/mismatch.toml (`make mismatch`).
      - improved, open: one run gives 23 to 27 of 30 samples, two runs all 30; listed in signoff/pending
+   * - NC-9
+     - The servo's first stage followed VCC: QR3 at Vce 1.609 V in the read with ff, bcs, 2.625 V, -40 C; QB at
+       1.686 V in start-up at slow_cold.
+     - serious
+     - A diode in each collector path, QK2's too (doc/notes/servo-input-vce.md).
+     - servo_startup_vce; vce_max_fast_cold.
+     - met: 1.437 V and 1.355 V

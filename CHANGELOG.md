@@ -1,5 +1,52 @@
 # Changelog
 
+## 1.1.1
+
+The select servo's first stage held below the 1.5 V Vce limit of the specification, settled at every crossing of
+the supply and temperature ranges and in start-up from a 1 us supply ramp. Figures are from the sign-off run of
+this release (`signoff run signoff/drover_rom.toml`, SIGNOFF OPEN with only servo_startup_current open, faults 3 of 3 caught;
+`signoff run signoff/plane0.toml`, SIGNOFF PASS), the commands that `.ci/run` runs; a clean-clone `.ci/run` passed
+in 19 minutes with the same figures.
+E marks a figure read with plane 0 extracted, S a schematic-only one.
+
+Fixed in the circuit:
+- The servo's first stage hung its collectors from VCC through its 160 k loads while its tails sit one Vbe below
+  the ground-referenced VBL, so its Vce followed VCC: 1.609 V on QR3 in the read with ff transistors, bcs
+  passives, 2.625 V and -40 C, and 1.686 V on QB during start-up at slow_cold. A diode-connected npn13G2 now sits in
+  each collector path (QDA, QDB, QDR), the start-up clamp's QK1 hangs below QDB and QK2 below a diode of its own
+  (QDK), and each diode has 1 M across it (RDA to RDK) so that its emitter node keeps a DC path while its side is
+  off (doc/notes/servo-input-vce.md).
+
+Changed in the benches and the configuration:
+- The servo bench loads its select lines with line sources on lines held at bit-line level by pull-ups into sense
+  amplifiers (benches/column_load.spice) instead of collectors on VCC, IREF rises with the supply, and a post step
+  (drover/startup.py, with unit tests) prints the largest Vce of every npn13G2 while VCC is within its range.
+- New project rows: servo_startup_vce (at most 1.5 V at both supply ends of every corner) and vce_max_fast_cold
+  (read4g's vce_max with ff transistors, bcs passives, 2.625 V and -40 C). Both missed on the circuit of 1.1.0.
+- The spice options set gmin to 1e-10 S, and the column bench starts with the default solver before KLU: with the
+  new level-shift nodes some operating points failed at the default gmin, and the KLU start at slow_cold.
+- The crossings study adds typical transistors at -40 C and 2.625 V and at 85 C and 2.375 V.
+- Landed since 1.1.0 without an entry: `drover.read --margins` prints the read's select level and settling, line
+  currents, delta, forward Vbc, current-source Vce and output swing; no row gates them yet.
+
+Met (1.1.0 in brackets where it moved):
+- servo_startup_vce 1.399, 1.437, 1.411 and 1.420 V (tt, slow_cold, slow_hot, fast_hot, S; 1.512 and 1.730 V at
+  tt and slow_cold before the fix, on the new bench). vce_max_fast_cold 1.355 V (E; 1.609 V).
+- vce_max of the settled read with IREF applied unchanged: 1.318, 1.390, 1.271 and 1.422 V (E), 647 devices.
+- servo_phase_margin 96.6, 81.4, 73.9 and 106.0 deg (99.2, 83.6, 75.5, 110.6); servo_startup at most 1.16 mV;
+  servo_startup_surge at most 1.98 mA (2.43 mA); latch_offset -8.6 to 9.0 mV (-8.2 to 8.1; the offset bench's
+  netlist holds eight more mismatched devices, so its seeds draw new samples); access at slow_cold 101.9 ps
+  (101.7); model_agreement at slow_cold 2.4 ps (2.5). Every other row as in 1.1.0.
+- At the ten crossings (doc/crossings.rst) no npn13G2 exceeds 1.5 V: at most 1.446 V in the servo bench and
+  1.438 V in the read at the 2.625 V crossings, both on the VSH follower QF.
+
+Pending (signoff/pending):
+- servo_startup_current: out of reach after three recorded attempts; on the new bench it is met at slow_hot
+  (15.54 mA) and missed elsewhere, up to 18.20 mA at fast_hot (16.85 to 18.18 mA on the old bench).
+- crossings: the column bench has no figure at the two fast, cold crossings; the column rows under mismatch and
+  the data patterns were not run again; planes 1 and 2 and the retiming latch are not drawn.
+- Stretch, printed only: access_spread 21.1 ps at slow_cold and 35.7 ps at slow_hot against 20 ps.
+
 ## 1.1.0
 
 The column under mismatch: the pull-ups keep their headroom under the select offset of mismatch, and the column

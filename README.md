@@ -36,11 +36,9 @@ Figures come from transistor-level simulation in ngspice with the kit's npn13G2 
 real-number model, and from the phase accumulator's logic benches. Bit plane 0 is drawn (layout/plane0.tcl) and
 every read bench reads it extracted (E); the other blocks, and planes 1 and 2 with wire loads raised to plane 0's
 extracted ones, are schematics (S). M marks a figure of the model (model/drover_rom.sv in Verilator) and L one of
-the logic benches or the OpenROAD flow. The figures are those of the sign-off run of release 1.1.0 (`signoff run
-signoff/drover_rom.toml` and `signoff run signoff/plane0.toml`, the commands that `.ci/run` runs).
-The read figures were run again with `make figures` at the four corners and came out the same. The M figures come
-from `make model-figure` (the model bench at the four corners). doc/datasheet.rst gives every row with its
-curves.
+the logic benches or the OpenROAD flow. The figures are those of the sign-off run of release 1.1.1 (`signoff run
+signoff/drover_rom.toml` and `signoff run signoff/plane0.toml`, the commands that `.ci/run` runs; a
+clean-clone `.ci/run` gave the same figures). doc/datasheet.rst gives every row with its curves.
 
 Specification rows (E: read with plane 0 extracted, S: schematic only, M: model, L: logic):
 
@@ -48,25 +46,28 @@ Specification rows (E: read with plane 0 extracted, S: schematic only, M: model,
 |---|---|---|---|---|---|
 | read at 4 GHz, bit errors (read_typical, read_4g) | 0 | 0 E | 0 E | 0 E | 0 E |
 | read at 5 GHz, bit errors (read_5g) | 0 at tt | 0 E | | | |
-| access, worst transition (access) | at most 160 ps | 90.2 ps E | 101.7 ps E | 132.3 ps E | 80.0 ps E |
+| access, worst transition (access) | at most 160 ps | 90.2 ps E | 101.9 ps E | 132.3 ps E | 80.0 ps E |
 | sense-input swing, worst read (sense_swing) | at least 80 mV | 116.2 mV E | 127.7 mV E | 117.9 mV E | 96.3 mV E |
-| largest npn13G2 Vce, 643 devices (vce_max) | at most 1.5 V | 1.318 V E | 1.390 V E | 1.271 V E | 1.422 V E |
+| largest npn13G2 Vce over the read, 647 devices (vce_max) | at most 1.5 V | 1.318 V E | 1.390 V E | 1.271 V E | 1.422 V E |
 | supply current while reading (supply_current) | at most 50 mA at tt | 45.7 mA E | | | |
-| latch offset, 3 sigma of 30 samples (latch_offset) | within 12 mV at tt | -8.2 to 8.1 mV S | | | |
-| servo phase margin (servo_phase_margin) | at least 45 deg | 99.2 deg S | 83.6 deg S | 75.5 deg S | 110.6 deg S |
-| servo error after a supply ramp from 0 V (servo_startup) | at most 3 mV | 0.18 mV S | 0.74 mV S | 0.95 mV S | 0.22 mV S |
-| model against extracted access, worst transition (model_agreement) | at most 15 ps | 2.6 ps M/E | 2.5 ps M/E | 9.9 ps M/E | 1.2 ps M/E |
+| latch offset, 3 sigma of 30 samples (latch_offset) | within 12 mV at tt | -8.6 to 9.0 mV S | | | |
+| servo phase margin (servo_phase_margin) | at least 45 deg | 96.6 deg S | 81.4 deg S | 73.9 deg S | 106.0 deg S |
+| servo error after a 1 us supply ramp from 0 V (servo_startup) | at most 3 mV | 0.25 mV S | 1.16 mV S | 0.75 mV S | 0.23 mV S |
+| model against extracted access, worst transition (model_agreement) | at most 15 ps | 2.6 ps M/E | 2.4 ps M/E | 9.9 ps M/E | 1.2 ps M/E |
 | phase accumulator bench failures (logic_bench) | 0 | 0 L | | | |
 | outputs unknown after reset (logic_reset) | 0 | 0 L | | | |
 | routing violations (logic_route) | 0 | 0 L | | | |
 | setup and hold slack, kit's slow corner (logic_setup_slow, logic_hold_slow) | at least 0 ns | setup 0.080 ns, hold 0.124 ns L | | | |
 | setup and hold slack, kit's fast corner (logic_setup_fast, logic_hold_fast) | at least 0 ns | setup 0.593 ns, hold 0.081 ns L | | | |
 | read at 6 GHz, bit errors (read_6g, stretch) | 0 at tt | 0 E | | | |
-| access spread (access_spread, stretch) | at most 20 ps | 14.7 ps E | 20.9 ps E, missed | 35.7 ps E, missed | 13.2 ps E |
+| access spread (access_spread, stretch) | at most 20 ps | 14.7 ps E | 21.1 ps E, missed | 35.7 ps E, missed | 13.2 ps E |
 
-Rows held with less than 10 % margin: vce_max at fast_hot (1.422 V, 5 %, on the bias cell's VBS helper
-xrom.xbias.xqh) and at slow_cold (1.390 V, 7 %, on a select driver's collector follower QD), and supply_current
-(45.7 mA, 9 %). The worst access at every corner is the first read of the sweep (63 to 0, every address bit
+vce_max is the largest Vce of the settled read with IREF applied. Rows held with less than 10 % margin: vce_max at
+fast_hot (1.422 V, 5 %, on the bias cell's VBS helper xrom.xbias.xqh) and at slow_cold (1.390 V, 7 %, on a select
+driver's collector follower QD), servo_startup_vce (at most 1.437 V, 4 %, on the VSH follower QF while the servo
+settles after the ramp), and supply_current (45.7 mA, 9 %). The read with ff transistors, bcs passives, 2.625 V and
+-40 C gives 1.355 V (vce_max_fast_cold, on QF); there the servo's first stage sat at 1.609 V before each of its
+collector paths got a diode (doc/notes/servo-input-vce.md). The worst access at every corner is the first read of the sweep (63 to 0, every address bit
 switching) on plane 0, the drawn plane. In the 0.2.0 CI run the read at 4 GHz took 387, 879, 410 and 479 s at tt,
 slow_cold, slow_hot and fast_hot.
 
@@ -77,29 +78,35 @@ compared with the whole ROM with plane 0 extracted on eight reads that start wit
 model_agreement with 34 % margin at slow_hot (9.9 ps). doc/datasheet.rst lists its stages at every corner, and
 doc/notes/model-agreement.md how the slow_hot case was closed.
 
-Project rows, from the block benches (all S except plane_sense_swing, which is E):
+Project rows, from the block benches (all S except plane_sense_swing and vce_max_fast_cold, which are E):
 
 | Row | Limit | tt | slow_cold | slow_hot | fast_hot |
 |---|---|---|---|---|---|
 | NOR3 input forward Vbc (nor3_input_vbc) | at most 0.35 V | 0.306 V | 0.330 V | 0.324 V | 0.278 V |
 | select node against VBL 60 ps after the edge (select_settling) | at most 10 mV | 0.75 mV | 0.87 mV | 0.54 mV | 1.65 mV |
 | unselected select node below VBL (select_unselected_margin) | at least 300 mV | 377 mV | 418 mV | 391 mV | 324 mV |
-| start-up surge above the settled current, 2.375 and 2.625 V (servo_startup_surge) | at most 4 mA | 1.88 mA | 2.43 mA | 1.66 mA | 1.03 mA |
-| select path peak current during the ramp, 2.375 and 2.625 V (servo_startup_current) | at most 16 mA | 17.92 mA, missed | 18.18 mA, missed | 16.88 mA, missed | 17.59 mA, missed |
+| start-up surge above the settled current, 2.375 and 2.625 V (servo_startup_surge) | at most 4 mA | 0.89 mA | 1.98 mA | 0.71 mA | 1.48 mA |
+| select path peak current during the ramp, 2.375 and 2.625 V (servo_startup_current) | at most 16 mA | 16.61 mA, missed | 17.47 mA, missed | 15.54 mA | 18.20 mA, missed |
+| largest npn13G2 Vce of the servo bench with VCC in range, 1 us ramp, 2.375 and 2.625 V (servo_startup_vce) | at most 1.5 V | 1.399 V | 1.437 V | 1.411 V | 1.420 V |
+| largest npn13G2 Vce over the read, ff, bcs, 2.625 V, -40 C (vce_max_fast_cold) | at most 1.5 V | | | | 1.355 V E |
 | pull-up forward Vbc (pullup_headroom) | at most 0.15 V | 0.077 V | 0.071 V | 0.103 V | 0.080 V |
 | drawn plane 0 read by real drivers, sense swing (plane_sense_swing, signoff/plane0.toml) | at least 80 mV | 115.0 mV E | 127.9 mV E | 118.3 mV E | 95.4 mV E |
 | column under mismatch, 30 samples at slow_hot: swing and pull-up Vbc (column_sense_swing_mismatch, column_pullup_vbc_mismatch, studies/mismatch.toml, outside CI) | at least 80 mV, at most 0.15 V | | | at least 97.8 mV, at most 0.145 V | |
 
 nor3_input_vbc holds with 6 % margin at slow_cold and select_unselected_margin with 8 % at fast_hot.
 servo_startup_current is out of reach: its 16 mA was set when the bench held every column unselected, and with
-the real column decoder the settled current alone is 15.3 to 17.4 mA (doc/notes/servo-startup-surge.md and the
+the real column decoder the settled current alone is 14.8 to 16.7 mA (doc/notes/servo-startup-surge.md and the
 three attempt records beside it). The plane bench read plane 0 without a bit error at every corner.
 
-From this release VSA sits at VCC - 0.07 V, 30 mV higher than before, so that the pull-ups keep their 0.15 V
-under the select offset of mismatch (doc/notes/pullup-headroom-mismatch.md). The sense pair's forward Vbc rises by
+The servo bench drives the bias cell as the ROM does: its replica driver, the column decoder with three address
+buffers at a held address, and six line sources on each select line, whose lines pull-ups hold at bit-line level
+into three sense amplifiers. The supply ramps from 0 V in 1 us with IREF rising alongside, settles, and steps by
+50 mV. servo_startup_vce is the largest Vce of any of its 273 npn13G2 while VCC is within 2.375 to 2.625 V.
+
+VSA sits at VCC - 0.07 V, so that the pull-ups keep their 0.15 V under the select offset of mismatch (doc/notes/pullup-headroom-mismatch.md). The sense pair's forward Vbc rises by
 as much; the column bench prints it (column_sense_vbc_max_v) and no row bounds it: 0.326, 0.363, 0.338 and 0.284 V
 at tt, slow_cold, slow_hot and fast_hot, and at most 0.403 V under mismatch. The column mismatch rows run outside
-CI (`make mismatch`): over two runs every one of the 30 samples has a figure and both rows hold, but a single run
+CI (`make mismatch`) and were last run on the circuit of 1.1.0: over two runs every one of the 30 samples has a figure and both rows hold, but a single run
 still leaves samples without an operating point within the bench's 20 minutes (25 of 30 in time, 29 in all)
 (doc/notes/column-operating-point.md), so they are listed in signoff/pending.
 
@@ -111,13 +118,15 @@ Bit plane 0 passes DRC with no error, matches its schematic in LVS and is extrac
 Studies outside CI, each with its command and results:
 - doc/spectra.rst: DDFS output spectra of the model driven by the phase accumulator (`make spectra`); the 3-bit
   table gives about 35.8 dBc of SFDR, and the model's output equals the ideal table's.
-- doc/crossings.rst: every block bench at the eight crossings of the supply, temperature and process ranges
-  (`make crossings`). Every block works there; three rows hold with less than 3 % margin.
-- doc/data_patterns.rst: plane 0 rewritten with the hardest data patterns and read at slow_hot (`make patterns`).
-- The crossings and the data patterns were run on the circuit of 1.0.0 (VSA at VCC - 0.10 V) and not again.
+- doc/crossings.rst: every block bench at ten crossings of the supply, temperature and process ranges
+  (`make crossings`, run on this circuit), and the read's largest Vce at the four crossings with 2.625 V. No
+  npn13G2 exceeds 1.5 V there, settled or in the servo bench's start-up; three rows hold with less than 4 % margin,
+  and the column bench has no figure at the fast, cold crossings (listed in signoff/pending).
+- doc/data_patterns.rst: plane 0 rewritten with the hardest data patterns and read at slow_hot (`make patterns`),
+  run on the circuit of 1.0.0 (VSA at VCC - 0.10 V) and not again.
 - doc/notes/pullup-headroom-mismatch.md and doc/notes/column-operating-point.md: the column bench under mismatch
   (`make mismatch`, studies/mismatch.toml) and the select offset of the servo bench under mismatch. Over two runs
-  of this release all 30 samples have a figure: swing at least 97.8 mV, pull-up Vbc at most 0.145 V.
+  of release 1.1.0 all 30 samples have a figure: swing at least 97.8 mV, pull-up Vbc at most 0.145 V.
 
 Items not met are listed in signoff/pending, which `make check` prints after the sign-off runs.
 

@@ -83,3 +83,19 @@ crossing corners, and read4g at the four 2.625 V crossings) converged in all but
 whose second solver then finds the point.
 
 ## Results
+Sign-off run of release 1.1.1 (`signoff run signoff/drover_rom.toml`), S from the servo bench and E from the read
+with plane 0 extracted:
+
+| Row | tt | slow_cold | slow_hot | fast_hot |
+| --- | --- | --- | --- | --- |
+| servo_startup_vce, worse of 2.375 and 2.625 V | 1.399 V (QF) | 1.437 V (QF) | 1.411 V (QF) | 1.420 V (QH) |
+| vce_max_fast_cold (fast_hot at -40 C) | | | | 1.355 V E (QF) |
+| vce_max (settled read) | 1.318 V E | 1.390 V E | 1.271 V E | 1.422 V E |
+| servo_phase_margin | 96.6 deg | 81.4 deg | 73.9 deg | 106.0 deg |
+| servo_startup | 0.25 mV | 1.16 mV | 0.75 mV | 0.23 mV |
+
+At the ten crossings of doc/crossings.rst the servo bench gives at most 1.446 V and the read at the 2.625 V
+crossings at most 1.438 V, both on the VSH follower QF. The first stage itself now sits between 0.22 V (QB, slow_hot,
+2.375 V, with 0.39 V of forward Vbc) and 0.82 V (QR3, ff, -40 C, 2.625 V), from the servo bench before RDA to RDK
+were added. The devices nearest the limit, QF, the VBS helper QH and the select drivers' QD, are outside the first
+stage and hold with 4 to 7 % margin.
