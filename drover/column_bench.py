@@ -25,7 +25,7 @@ import pathlib
 import re
 import sys
 
-from drover.netlist import logical_lines, subcircuits_of
+from drover.netlist import subcircuits_of, top_instances
 from drover.spice_run import SpiceError, bench_setup, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
@@ -80,15 +80,9 @@ def devices(netlist_text, body):
         for child in subcircuits[cell][1]:
             walk(f"{path}.{child[0]}", child)
 
-    inside = 0
-    for line in logical_lines(body):
+    for line in top_instances(body):
         tokens = line.lower().split()
-        if tokens[0] == ".subckt":
-            inside += 1
-        elif tokens[0].startswith(".ends"):
-            inside -= 1
-        elif inside == 0 and tokens[0].startswith("x"):
-            walk(tokens[0], tokens)
+        walk(tokens[0], tokens)
     return found
 
 

@@ -43,6 +43,26 @@ def subcircuits_of(text):
     return subcircuits
 
 
+def top_instances(text):
+    """Subcircuit instance lines of a deck's top level, outside .subckt and .control blocks."""
+    instances = []
+    depth = 0
+    control = False
+    for line in logical_lines(text):
+        word = line.split()[0].lower()
+        if word == ".control":
+            control = True
+        elif word == ".endc":
+            control = False
+        elif word == ".subckt":
+            depth += 1
+        elif word.startswith(".ends"):
+            depth -= 1
+        elif not control and depth == 0 and word.startswith("x"):
+            instances.append(line)
+    return instances
+
+
 def read_subcircuits(paths):
     """Subcircuit name -> (ports, instance lines), from SPICE files with .subckt blocks."""
     subcircuits = {}

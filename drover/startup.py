@@ -7,33 +7,14 @@ import sys
 
 import numpy as np
 
-from drover.netlist import flatten, logical_lines, read_subcircuits, subcircuits_of
+from drover.netlist import flatten, read_subcircuits, subcircuits_of, top_instances
+from drover.read import Nodes
 from drover.waveform import MeasurementError, Waveforms, worst
 
 # supply range of the specification
 VCC_LOW = 2.375
 VCC_HIGH = 2.625
 SUPPLY = "vcc"
-
-
-def top_instances(text):
-    """Subcircuit instance lines of a deck's top level, outside .subckt and .control blocks."""
-    instances = []
-    depth = 0
-    control = False
-    for line in logical_lines(text):
-        word = line.split()[0].lower()
-        if word == ".control":
-            control = True
-        elif word == ".endc":
-            control = False
-        elif word == ".subckt":
-            depth += 1
-        elif word.startswith(".ends"):
-            depth -= 1
-        elif not control and depth == 0 and word.startswith("x"):
-            instances.append(line)
-    return instances
 
 
 def deck_devices(text, subcircuits):
@@ -58,15 +39,7 @@ def vce_in_range(waves, devices, supply=SUPPLY):
     keep = in_range(waves.voltage(supply))
     if not np.any(keep):
         raise MeasurementError(f"v({supply}) is never within {VCC_LOW} to {VCC_HIGH} V")
-    time = waves.time[keep]
-    cache = {}
-
-    def node(name):
-        if name == "0":
-            return np.zeros_like(time)
-        if name not in cache:
-            cache[name] = waves.voltage(name)[keep]
-        return cache[name]
+    time, node = waves.time[keep], Nodes(waves, keep)
 
     candidates = []
     for name, collector, _, emitter in devices:

@@ -6,8 +6,8 @@ import sys
 import numpy as np
 import pytest
 
-from drover.netlist import subcircuits_of
-from drover.startup import deck_devices, in_range, saved_nodes, top_instances, vce_in_range, write_saves
+from drover.netlist import subcircuits_of, top_instances
+from drover.startup import deck_devices, in_range, saved_nodes, vce_in_range, write_saves
 from drover.waveform import MeasurementError
 from conftest import SyntheticWaves
 
