@@ -57,7 +57,8 @@ Ports
    * - IREF
      - in
      - 100 uA into the pin
-     - reference current for the bias cell
+     - reference current for the bias cell; apply it with VCC and keep it while VCC is on, since with VCC on
+       and IREF absent no current splits VCC across the stacks and npn13G2 sit above the 1.5 V Vce limit
    * - VCC, GND
      - supply
      - 2.5 V
@@ -97,6 +98,10 @@ Operating conditions
    * - Supply ramp from 0 V for which start-up is shown, with IREF rising alongside
      - 1 us
      -
+     -
+   * - IREF, applied with VCC and present whenever VCC is on
+     -
+     - 100 uA
      -
 
 The sign-off corners are tt (2.5 V, 27 C), slow_cold (ss, 2.375 V, -40 C), slow_hot (ss, 2.375 V, 85 C) and
@@ -242,8 +247,8 @@ Specification
 
 Rows held with less than 10 % margin: vce_max at fast_hot (5 %, on the bias cell's VBS helper) and at slow_cold
 (7 %, on a select driver's collector follower), servo_startup_vce below (4 %, on the VSH follower while the servo
-settles after the ramp), and supply_current (9 %). The vce_max figures are of the settled read with IREF applied. The stretch row access_spread is
-missed at the slow corners, because the 63 to 0 step is slower than the other reads (see the figure above).
+settles after the ramp), and supply_current (9 %). The stretch row access_spread is missed at the slow corners,
+because the 63 to 0 step is slower than the other reads (see the figure above).
 
 The project adds its own rows on the blocks, judged at the same corners (S, except plane_sense_swing, which is E
 on the drawn plane alone, and vce_max_fast_cold, which is E on the whole read):

@@ -2,12 +2,15 @@ Design review
 =============
 
 The plan of drover-rom was reviewed before any circuit was designed, a second review of the plan came later,
-and the revised plan was reviewed again after the first release (RR-1 to RR-5). The cases met while building the
-second and last releases and of 1.1.0 and 1.1.1 follow as NC-1 to NC-9. Each fault below was shown with a concrete failing case. The table keeps
-the case, its severity, the fix that was built (or the reason there is none), the test or run that covers it,
-and its status in the current release (1.1.1). Figures name the run that made them: the read figures come from
-`signoff sim signoff/drover_rom.toml read4g --corner CORNER` with plane 0 extracted, the block figures from the
-same command with the block bench named.
+and the revised plan was reviewed again after the first release (RR-1 to RR-5). Release 1.1.0 was reviewed
+(LR-1 to LR-14), the plan revised after it was reviewed (RV-1 to RV-5), and so was a power-down mode that was
+not adopted (PD-1 to PD-5). The cases met while building the second and later releases follow as NC-1 to NC-9.
+Each fault below was shown with a concrete failing case. The table keeps the case, its severity, the fix that was
+built (or the reason there is none), the test or run that covers it, and its status in the current release
+(1.1.2, whose circuit is that of 1.1.1). Figures name the run that made them: the read figures come from
+``signoff sim signoff/drover_rom.toml read4g --corner CORNER`` with plane 0 extracted (the select, δ, forward-Vbc,
+source-Vce and output-swing figures from ``.venv/bin/python -m drover.read read4g --margins --dir RUN`` on that
+run's folder, on the circuit of 1.1.1), the block figures from the same command with the block bench named.
 
 .. list-table::
    :header-rows: 1
@@ -157,6 +160,203 @@ same command with the block bench named.
        inputs.
      - column bench, pullup_headroom at every corner.
      - met: at most 0.103 V (slow_hot), 0.135 V before VSA was raised in 1.1.0
+   * - LR-1
+     - The select level follows VCC and is trimmed through an always-on replica: in the read of 1.1.0 the
+       selected select node sat 3.0 to 10.3 mV below VBL at the sampling edges while the replica held 1 mV, and
+       above the servo's crossover a 50 mV supply step moves the line current by about 35 %.
+     - serious
+     - None built yet: the select path is still the servo-trimmed replica. The planned fix sets each driver's
+       selected level against a ground-referenced node of the bias cell.
+     - ``drover.read read4g --margins`` prints select_error_mv and line_current_spread_pct from the read; no row
+       gates them, and no bench steps the supply.
+     - open: the selected node sits 4.6, 3.2, 10.4 and 7.5 mV below VBL (tt, slow_cold, slow_hot, fast_hot) and
+       the line current is up to 9.7 % below 0.6 mA (slow_hot)
+   * - LR-2
+     - The select rows come from stand-in benches: an ideal VBS buffer, ideal IBS, IBL and VREF, VSH found by
+       bisection, and servo-bench line sources with collectors on VCC, where they avalanche. The settling row's
+       definition applied to the read gives 14.7 to 25.9 mV at slow_hot against the bench's 0.54 mV.
+     - serious
+     - The servo bench drives its select lines into line sources whose lines pull-ups hold at bit-line level
+       into sense amplifiers (benches/column_load.spice), with IREF rising from the supply's start (release
+       1.1.1). The nor3 and
+       cs_driver benches still buffer VBS ideally, take IBS, IBL and VREF from ideal sources and bisect VSH.
+     - servo bench at every corner (servo_startup_vce and the servo rows); ``drover.read read4g --margins``
+       prints select_settling_mv; no row gates it.
+     - open for the nor3 and cs_driver benches: the read's select settling is 3.7, 7.5, 29.0 and 7.0 mV (tt,
+       slow_cold, slow_hot, fast_hot) against the cs_driver bench's 0.54 to 1.65 mV
+   * - LR-3
+     - Saturation that no row covers: latch tails dipping at every clock crossing, select followers and line
+       sources at 0.61 V of forward Vbc and the sense pair at 0.363 V at slow_cold; the latch offset is shown at
+       tt alone.
+     - serious
+     - None built yet.
+     - ``drover.read read4g --margins`` prints vbc_max_v and source_vce_min_v with their devices; no row gates
+       them. latch_offset at tt only.
+     - open: forward Vbc at most 0.430, 0.612, 0.387 and 0.391 V (tt on the VPU cascode xbias.xqv2, slow_cold
+       on the select follower xcolumns.xdriver1.xqf); current-source Vce at least 0.495, 0.206, 0.429 and 0.623
+       V (slow_cold on the latch tail xlatch0.xqm7a)
+   * - LR-4
+     - δ is 112 to 118 mV at fast_hot against the plan's 120 mV floor: VPU is a Vbe multiplier from VCC whose
+       replica path has no NOR3, while the selected NOR3 output sags.
+     - serious
+     - None built yet.
+     - ``drover.read read4g --margins`` prints delta_mv; no row gates it.
+     - open: δ at least 139.7, 161.5, 124.6 and 111.6 mV (tt, slow_cold, slow_hot, fast_hot on plane 2,
+       address 7)
+   * - LR-5
+     - The model is compared on plane 0's bit alone; on the 63 to 0 step at slow_hot plane 2 was 16.1 ps from
+       the model in 1.1.0; the model keeps built-in delays for a missing parameter, and the logic bench and the
+       spectra run on those delays.
+     - serious
+     - None built yet.
+     - model bench at every corner (model_agreement, plane 0 only).
+     - open: model_agreement on plane 0 at most 9.9 ps (slow_hot); the other planes are not compared
+   * - LR-6
+     - The operating point depends on the stored pattern and the mismatch sample; the plane bench types in the
+       sine table's stored bits and the model bench picks its reads for the sine table.
+     - serious
+     - In part: the column bench starts from a run without self-heating (NC-8). The other benches start from
+       ngspice's own operating point, and the plane and model benches are still written for the sine table.
+     - column bench at every corner; studies/mismatch.toml outside CI.
+     - open; the column bench under mismatch is listed in signoff/pending (mismatch)
+   * - LR-7
+     - The line sources and the sense sinks of plane 0 return through one 2.47 um Metal1 bus joined to the tap
+       trunk at one point, so the source resistors sit 2.6 to 4.8 mV above the ground port, column by column.
+     - serious
+     - None built yet: plane 0's layout is that of 1.1.0.
+     - none yet; the drop is to be computed from the drawn geometry and the kit's sheet resistance.
+     - open
+   * - LR-8
+     - Tests: Vce and the netlist walk had none; the smallest sense swing was not tested with unequal values in
+       both orders; the model bench's worst pick was untested; two tests evaluated the code's own formula.
+     - minor
+     - In part: the servo bench's Vce and the netlist walk have known-answer tests in both orders and a missing
+       node (tests/test_startup.py); the read's margin figures have them too (tests/test_margins.py); the
+       thermal-resistance test compares with figures typed in from the kit card. The read's vce_max and the
+       table test (which evaluates the specification's formula) are unchanged.
+     - pytest.
+     - open in part
+   * - LR-9
+     - No row bounds the output swing of at least 250 mV per side; clock edges were accepted in both
+       directions; the Vce device list comes from the extraction rather than the simulated netlist.
+     - minor
+     - In part: the read takes rising clock edges only (tests/test_measure.py swaps CLK and CLK_N and expects no
+       edge). The Vce list is flattened by the build from the netlists the read includes, not from the
+       simulated deck.
+     - ``drover.read read4g --margins`` prints q_swing_mv; no row gates it.
+     - open: output swing at least 296.5, 327.3, 307.4 and 270.2 mV per side (tt, slow_cold, slow_hot,
+       fast_hot)
+   * - LR-10
+     - Documents: the README and datasheet disagreed on which run drew the curves, results stand in four
+       documents, two notes said work was done by hand, and the crossings entry hid that the crossings ran on an
+       old circuit.
+     - minor
+     - In part: the README and datasheet name the sign-off run of 1.1.1 for the tables and the circuit of 1.0.0
+       for the curves; the notes say what was run; the crossings ran on this circuit (doc/crossings.rst). One
+       generated home for the results is not built.
+     - reading.
+     - open in part
+   * - LR-11
+     - Wire loads: the coupling between a column's two lines is lumped to ground; CK, the data outputs beyond
+       the plane and the bias nets carry no wire load; a dense select bus could reach about 52 fF against 35 fF
+       simulated.
+     - minor
+     - None built yet: loads from the drawn blocks as they come.
+     - extracted planes and latches, when drawn.
+     - open
+   * - LR-12
+     - Start-up: IREF ideal and present at VCC = 0, a 1 us ramp only, and the start-up clamp's loop not shown
+       stable.
+     - minor
+     - In part: the servo bench raises IREF with the 1 us supply ramp (release 1.1.1), and the datasheet asks
+       for IREF with VCC (PD-3). No slow ramp, late IREF or brown-out case, and no phase margin of the clamp's
+       loop.
+     - servo bench at every corner.
+     - open
+   * - LR-13
+     - The VBS helper QH runs at Vce 1.42 V at fast_hot (5 % margin) with its base on the IREF node.
+     - minor
+     - None built yet.
+     - read4g vce_max_v with its device (row vce_max).
+     - open: 1.422 V on xbias.xqh at fast_hot, within the 1.5 V limit
+   * - LR-14
+     - The xschem cells are grids of devices joined by net labels, with no wire.
+     - serious (review)
+     - None built yet.
+     - netgen comparison of each redrawn cell with its netlist, when redrawn.
+     - open
+   * - RV-1
+     - A servo that aims a clamped replica at VBL gives the drivers' clamps no overdrive; a ground-referenced
+       follower stage saturates the switch and cannot source seven drivers.
+     - serious
+     - The clamped select path it reviews is not built (LR-1).
+     - a supply-step bench and the read's select error, when built.
+     - open with LR-1
+   * - RV-2
+     - 3 mV under mismatch is out of reach with single instances; a cold clamp against an always-on reference
+       adds self-heating error.
+     - serious
+     - The clamped select path it reviews is not built (LR-1); the servo's input pair is already four repeated
+       instances a side.
+     - the read's select error at the corners and under mismatch, when built.
+     - open with LR-1
+   * - RV-3
+     - With IREF late every NOR3 output sits high, so all 48 line sources might conduct; in 1.1.0 the settled
+       state with IREF absent kept every column off, but the moment IREF arrives was not simulated.
+     - minor (settled state shown safe in 1.1.0)
+     - None built: no bench brings IREF after the supply. The datasheet asks for IREF with VCC (PD-3).
+     - a start-up bench with IREF 1 us late, when built.
+     - open
+   * - RV-4
+     - A uniform 0.4 V forward-Vbc bound contradicts the planned stacks of the line sources and latch tails.
+     - serious
+     - The bounds it sets (0.4 V for switching pairs and followers, Vce at least 0.3 V for current sources) are
+       printed by the read, not gated (LR-3).
+     - ``drover.read read4g --margins`` vbc_max_v and source_vce_min_v.
+     - open with LR-3
+   * - RV-5
+     - The 5 % supply-step requirement had no bench.
+     - minor
+     - None built yet.
+     - a supply-step bench, when built.
+     - open
+   * - PD-1
+     - No column can be held off in power-down for less than 1.5 to 3 mA; entry and release select every column
+       for tens of nanoseconds.
+     - serious
+     - No power-down mode is built; it waits for a design of its own.
+     - a power-down bench, when the mode is designed.
+     - not built
+   * - PD-2
+     - The read benches' supply figure holds about 1.9 mA of bench current: the DAC load tails, IREF and its
+       1 Mohm.
+     - minor now (safe side of supply_current), serious for a standby figure
+     - None built yet: the read benches still draw their loads and IREF from VCC.
+     - read4g supply_ma (row supply_current).
+     - open: 45.7 mA at tt, bench current included
+   * - PD-3
+     - With no current nothing splits VCC across a stack: with IREF absent the tails, sinks and line sources sit
+       at Vce 2.0 to 2.1 V (fast_hot, 1.1.0).
+     - serious for power-down; to be stated for start-up
+     - Stated: the README's and the datasheet's ports tables and the datasheet's operating conditions ask for
+       IREF applied with VCC and kept while VCC is on. No hold of the unpowered bases is built.
+     - servo bench with IREF held at 0 (``signoff sim signoff/drover_rom.toml servo --corner tt --at iref=0``;
+       the unbiased loop has no crossover, so the run gives no servo figure, and
+       ``.venv/bin/python -m drover.startup servo --dir RUN`` prints the Vce).
+     - stated: with IREF absent at tt the servo's input pair xbias.xqa1 to xqa4 sits at 2.04, 2.11 and 2.14 V
+       (2.375, 2.5 and 2.625 V)
+   * - PD-4
+     - The wake-up is set by open-loop RC nodes of the start-up clamp and the servo.
+     - serious
+     - No power-down mode is built.
+     - a power-down bench at slow_cold, when the mode is designed.
+     - not built
+   * - PD-5
+     - A power-down bench at read4g's step density would take 21 to 54 minutes.
+     - serious for CI
+     - No power-down mode is built.
+     - CI time, when the mode is designed.
+     - not built
    * - NC-1
      - The whole ROM had no operating point at fast_hot, so the rows that fast_hot binds had no figure. Three
        causes: rail followers diode-connected across the supply, a select follower held in saturation by a diode

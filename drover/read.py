@@ -113,7 +113,7 @@ def clock_edges(waves, plan, probes):
     period = plan["period"]
     edges = []
     for planned in plan["edges"]:
-        found = first_crossing(waves.time, clock, 0.0, planned - period / 4, planned + period / 4)
+        found = first_crossing(waves.time, clock, 0.0, planned - period / 4, planned + period / 4, direction=1)
         if found is None:
             raise MeasurementError(f"no rising clock edge near {planned * 1e9:.3f} ns")
         edges.append(found)

@@ -7,9 +7,9 @@ import subprocess
 import numpy as np
 import pytest
 
-from drover.read import access_of, measure
+from drover.read import access_of, clock_edges, measure
 from drover.waveform import MeasurementError, Waveforms, first_crossing, worst
-from conftest import synthetic_read
+from conftest import SyntheticWaves, synthetic_read
 
 CASES = pathlib.Path(__file__).parent / "cases"
 
@@ -108,3 +108,14 @@ def test_worst_ignores_input_order():
 def test_nothing_to_pick_fails():
     with pytest.raises(MeasurementError):
         worst([])
+
+
+def test_clock_edges_are_rising_only(probes):
+    waves, plan = synthetic_read([0, 63, 0], [60e-12] * 3)
+    edges = clock_edges(waves, plan, probes)
+    assert edges == pytest.approx(plan["edges"], abs=1e-12)
+    # CLK and CLK_N swapped: the same instants are falling edges of CLK - CLK_N, and none of them may be taken
+    nodes = {name: waves.trace(name) for name in waves.names()}
+    nodes["v(clk)"], nodes["v(clk_n)"] = nodes["v(clk_n)"], nodes["v(clk)"]
+    with pytest.raises(MeasurementError, match="no rising clock edge"):
+        clock_edges(SyntheticWaves(waves.time, nodes), plan, probes)

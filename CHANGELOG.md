@@ -1,5 +1,35 @@
 # Changelog
 
+## 1.1.2
+
+Documents and one measurement fix; no circuit, bench deck or row changed, so every figure of the README and the
+datasheet is still that of the sign-off run of 1.1.1. The clean-clone `.ci/run` of this release gave drover_rom
+SIGNOFF OPEN with only servo_startup_current open (spec 25 of 26, faults 3 of 3) and plane0 SIGNOFF PASS.
+
+Changed in the documents:
+- Ports tables of the README and the datasheet, and the datasheet's operating conditions: IREF is applied with
+  VCC and kept while VCC is on. With VCC on and IREF absent nothing splits VCC across the stacks: the servo bench
+  with IREF held at 0 at tt (`signoff sim signoff/drover_rom.toml servo --corner tt --at iref=0`, Vce by
+  `drover.startup servo --dir RUN`) puts 2.04 to 2.14 V on the servo's input pair across the supply range.
+- The vce_max figures are said once in each document to be of the settled read with IREF applied.
+- doc/design_review.rst adds the review of release 1.1.0 (LR-1 to LR-14), of the plan revised after it (RV-1 to
+  RV-5) and of the power-down mode not adopted (PD-1 to PD-5), each with its fix or the reason there is none, what
+  covers it and its status. The open read margins are given from `drover.read read4g --margins` on read4g runs of
+  this circuit at the four corners: select node up to 10.4 mV below VBL (slow_hot), select settling 29.0 mV at
+  slow_hot, forward Vbc up to 0.612 V (slow_cold, select follower), current-source Vce down to 0.206 V
+  (slow_cold, latch tail), δ down to 111.6 mV (fast_hot), output swing at least 270.2 mV per side. No row gates
+  them yet.
+- doc/notes/column-operating-point.md says what was run where it said that work was done by hand.
+
+Fixed in the measurement:
+- The read's clock edges are the rising edges of CLK - CLK_N only, as their docstring said; a crossing in either
+  direction was taken before. The read's figures do not move (each window is half a period wide about a rising
+  edge); tests/test_measure.py swaps CLK and CLK_N and expects no edge.
+
+Pending, unchanged from 1.1.1: servo_startup_current (out of reach, 15.54 to 18.20 mA against 16 mA), the column
+rows under mismatch (outside CI, last run on 1.1.0's circuit), the column bench at the two fast, cold crossings,
+and planes 1 and 2 and the retiming latches not drawn.
+
 ## 1.1.1
 
 The select servo's first stage held below the 1.5 V Vce limit of the specification, settled at every crossing of

@@ -166,7 +166,7 @@ datasheet.
 | A0..A5, A0_N..A5_N | in | CML, high VCC, low VCC - 0.3 V | A5..A3 select the row, A2..A0 the column |
 | CLK, CLK_N | in | CML, as the address | Q changes after the rising edge of CLK - CLK_N |
 | Q0..Q2, Q0_N..Q2_N | out | CML, at least 250 mV per side | load: one DAC switch pair and 20 fF |
-| IREF | in | 100 uA into the pin | bench reference current |
+| IREF | in | 100 uA into the pin | bench reference current; apply it with VCC and keep it while VCC is on, since with VCC on and IREF absent no current splits VCC across the stacks and npn13G2 sit above the 1.5 V Vce limit |
 | VCC, GND | supply | 2.5 V (2.375 to 2.625 V) | |
 
 The stored word is M(a) = min(7, floor(8 sin(pi (2a + 1) / 256))) for a = 0 to 63, and plane b holds bit b.

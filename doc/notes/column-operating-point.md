@@ -33,8 +33,8 @@ start run:
    device's power times the kit's thermal resistance (3.26 k (4/Nx)^0.9 K/W; 0.8 to 6.8 K in the bias cell), and
    a gmin of 1e-10 S for the samples that still need gmin stepping.
 
-The start run makes no figure. Checks of the method, by hand on the slow_hot decks of the last release's
-mismatch run:
+The start run makes no figure. Checks of the method, each deck run alone on the slow_hot decks of the last
+release's mismatch run:
 
 | run | result |
 |---|---|
@@ -56,7 +56,7 @@ itl1 400) only moved which samples failed.
 
 | start run | samples with a figure | note |
 |---|---|---|
-| default solver, every node shunted by 1 Tohm | 20 (1, 3 to 8, 10 to 19, 22 to 24) | stopped by hand while samples 2 and 9 still searched |
+| default solver, every node shunted by 1 Tohm | 20 (1, 3 to 8, 10 to 19, 22 to 24) | stopped while samples 2 and 9 still searched |
 | KLU, then the default solver (the committed bench) | 23 within the bench's 20 minutes, 27 in all | the machine ran a whole sign-off at the same time (load 16 on 8 cores); sample 1 failed with both solvers, 3 and 7 ran out of time |
 | the committed bench again, `make mismatch` alone on the machine | 25 within the bench's 20 minutes, 29 in all | sample 1 again failed with both solvers |
 
