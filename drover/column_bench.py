@@ -25,13 +25,11 @@ import pathlib
 import re
 import sys
 
-from drover.netlist import subcircuits_of, top_instances
+from drover.netlist import DEVICE, device_instances, subcircuits_of, top_instances
 from drover.spice_run import SpiceError, bench_setup, run_deck
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 DECK = ROOT / "benches" / "column.sp"
-DEVICE = "npn13g2"
-PASSIVES = {"rppd", "rsil", "rhigh", "cap_cmim"}
 # solvers of the start run, in this order; a start that fails with one goes on with the next
 SOLVERS = ["sparse", "klu"]
 FIGURES = ["column_sense_swing_mv", "column_bitline_delta_mv", "column_out_swing_mv", "column_row_step_ps",
@@ -67,22 +65,11 @@ def devices(netlist_text, body):
         subcircuits.update(subcircuits_of(pathlib.Path(match.group(1)).read_text()))
     subcircuits.update(subcircuits_of(body))
     found = []
-
-    def walk(path, tokens):
-        cell = [t for t in tokens if "=" not in t][-1]
-        if cell == DEVICE:
-            found.append((path, instance_nx(tokens)))
-            return
-        if cell in PASSIVES:
-            return
-        if cell not in subcircuits:
-            raise BenchError(f"column: subcircuit {cell} of {path} is not defined")
-        for child in subcircuits[cell][1]:
-            walk(f"{path}.{child[0]}", child)
-
-    for line in top_instances(body):
-        tokens = line.lower().split()
-        walk(tokens[0], tokens)
+    try:
+        for line in top_instances(body):
+            found.extend((path, instance_nx(tokens)) for path, _, tokens in device_instances(subcircuits, line))
+    except (KeyError, ValueError) as error:
+        raise BenchError(f"column: {error}") from error
     return found
 
 

@@ -76,15 +76,15 @@ def _split_instance(tokens):
     return words[0], words[1:-1], words[-1]
 
 
-def flatten(subcircuits, instance_line):
-    """Every npn13G2 below the top instance as (path, collector node, base node, emitter node)."""
+def device_instances(subcircuits, instance_line):
+    """Every npn13G2 below the top instance as (path, [collector, base, emitter, ...], instance tokens)."""
     devices = []
 
-    def walk(name, nodes, cell, prefix):
+    def walk(name, nodes, cell, tokens, prefix):
         path = f"{prefix}{name}"
         nodes = ["0" if node in GLOBAL else node for node in nodes]
         if cell == DEVICE:
-            devices.append((path, nodes[0], nodes[1], nodes[2]))
+            devices.append((path, nodes, tokens))
             return
         if cell in PASSIVES:
             return
@@ -98,11 +98,17 @@ def flatten(subcircuits, instance_line):
             child_name, child_nodes, child_cell = _split_instance(child)
             resolved = [node if node in GLOBAL else inner.get(node, f"{path}.{node}")
                         for node in child_nodes]
-            walk(child_name, resolved, child_cell, f"{path}.")
+            walk(child_name, resolved, child_cell, child, f"{path}.")
 
-    name, nodes, cell = _split_instance(instance_line.lower().split())
-    walk(name, nodes, cell, "")
+    tokens = instance_line.lower().split()
+    name, nodes, cell = _split_instance(tokens)
+    walk(name, nodes, cell, tokens, "")
     return devices
+
+
+def flatten(subcircuits, instance_line):
+    """Every npn13G2 below the top instance as (path, collector node, base node, emitter node)."""
+    return [(path, nodes[0], nodes[1], nodes[2]) for path, nodes, _ in device_instances(subcircuits, instance_line)]
 
 
 def main():
